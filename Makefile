@@ -1,0 +1,71 @@
+VENV := .venv
+PY := $(VENV)/bin/python
+SIZES := design/gmc_lpf.sizes.toml
+SPEC := specs/gmc_lpf.toml
+CELLS := ota_gm1 ota_gm2
+XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+LAYOUTS := $(CELLS:%=build/gds/%.gds)
+SCHEMATICS := $(CELLS:%=schematics/%.sch)
+
+.PHONY: all size test venv schematics build/schematics netlists layout views signoff sweep clean pdk
+
+all: size
+
+pdk:
+	@test -n "$(PDK_ROOT)" && test -d "$(PDK_ROOT)/sky130A" || { echo "PDK_ROOT must name the folder that holds sky130A"; exit 1; }
+
+venv: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -e '.[test,layout]'
+	touch $@
+
+size: venv
+	$(VENV)/bin/zarif-sizer size $(SPEC) --sizes $(SIZES) --out build/sized
+
+test: venv netlists
+	$(PY) -m pytest -q
+
+schematics: venv
+	$(VENV)/bin/zarif-sizer emit $(SIZES) --schematics schematics
+
+# the same schematics written apart, for sign-off to compare with the committed ones
+build/schematics: venv
+	$(VENV)/bin/zarif-sizer emit $(SIZES) --schematics build/schematics
+
+# xschem exits 1 without a ~/.xschem folder
+netlists: pdk venv
+	mkdir -p build/netlist $(HOME)/.xschem
+	for cell in $(CELLS); do \
+	  xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set lvs_netlist 1; set undo_type memory' \
+	    -o build/netlist schematics/$$cell.sch || exit 1; \
+	  test -s build/netlist/$$cell.spice || { echo "xschem wrote no netlist of $$cell"; exit 1; }; \
+	done
+
+layout: pdk venv
+	$(PY) layout/place.py devices --sizes $(SIZES) --out build/layout/devices.txt
+	DEVICE_LIST=build/layout/devices.txt DEVICE_DIR=build/layout/devices \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/devices.tcl > build/layout/magic.log 2>&1 \
+	  || { tail -20 build/layout/magic.log; exit 1; }
+	$(PY) layout/place.py place --sizes $(SIZES) --devices build/layout/devices --out build/gds
+
+views: build/schematics netlists layout
+
+signoff: views
+	signoff run signoff/gmc_lpf.toml
+
+sweep: pdk
+	mkdir -p build/sweep
+	for corner in tt ss ff; do \
+	  printf '* sweep at %s\n.lib %s/sky130A/libs.tech/combined/sky130.lib.spice %s\n.include ../../design/sweep_ota.sp\n' \
+	    $$corner $(PDK_ROOT) $$corner > build/sweep/$$corner.sp; \
+	  echo "corner = $$corner"; (cd build/sweep && cp $(PDK_ROOT)/sky130A/libs.tech/ngspice/spinit .spiceinit && ngspice -b $$corner.sp) \
+	    | grep -E '^(temp|pair|mirror|tail|gain|gm)' || exit 1; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,70 @@
+# Draws every device variant that the placement asks for, each as a cell of its own in its own GDS.
+# Run: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/devices.tcl
+# with DEVICE_LIST naming the list that zarif-sizer wrote and DEVICE_DIR the output folder.
+
+set list_path $env(DEVICE_LIST)
+set out_dir $env(DEVICE_DIR)
+file mkdir $out_dir
+
+proc draw_mos {name model w l nf} {
+    load $name
+    box 0 0 0 0
+    set params [sky130::sky130_fd_pr__${model}_defaults]
+    dict set params w $w
+    dict set params l $l
+    dict set params nf $nf
+    dict set params m 1
+    # taps are drawn as rows of their own, so the generator's guard ring stays off
+    dict set params guard 0
+    dict set params topc 1
+    dict set params botc 0
+    dict set params full_metal 1
+    sky130::sky130_fd_pr__${model}_draw $params
+}
+
+# one contact of substrate or well tap, tiled by the placement into a strip
+proc draw_tap {name type} {
+    load $name
+    snap internal
+    if {$type eq "p"} {
+        set diff psubstratepdiff
+        set contact psubstratepcontact
+    } else {
+        set diff nsubstratendiff
+        set contact nsubstratencontact
+    }
+    box values 0 0 88 68
+    paint $diff
+    paint $contact
+    paint locali
+    paint viali
+    box values 0 -12 88 80
+    paint metal1
+}
+
+set handle [open $list_path r]
+set count 0
+while {[gets $handle line] >= 0} {
+    set line [string trim $line]
+    if {$line eq "" || [string index $line 0] eq "#"} continue
+    set kind [lindex $line 0]
+    set name [lindex $line 1]
+    switch -- $kind {
+        mos {draw_mos $name {*}[lrange $line 2 end]}
+        tap {draw_tap $name [lindex $line 2]}
+        default {
+            puts stderr "devices.tcl: unknown device kind '$kind' in $list_path"
+            exit 1
+        }
+    }
+    select top cell
+    gds write [file join $out_dir $name.gds]
+    incr count
+}
+close $handle
+if {$count == 0} {
+    puts stderr "devices.tcl: $list_path lists no device"
+    exit 1
+}
+puts "devices.tcl: $count cells written to $out_dir"
+quit -noprompt

@@ -1,0 +1,87 @@
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from .errors import SpecificationError, require_finite, require_positive
+
+KINDS = {"lowpass": ("butterworth",)}
+
+
+@dataclass(frozen=True)
+class FilterSpecification:
+    name: str
+    section: str
+    kind: str
+    prototype: str
+    f0_hz: float
+    gain: float
+    c1_f: float
+    c2_f: float
+    load_f: float
+    vdd_v: float
+    passband_hz: tuple[float, float]
+    test_hz: float
+    test_peak_v: float
+    margin: float
+
+
+def _table(raw, key, path):
+    table = raw.get(key)
+    if not isinstance(table, dict):
+        raise SpecificationError(key, f"no [{key}] table in {path}")
+    return table
+
+
+def _value(table, key, section):
+    if key not in table:
+        raise SpecificationError(f"{section}.{key}", "is missing")
+    return table[key]
+
+
+def read_specification(path) -> FilterSpecification:
+    try:
+        raw = tomllib.loads(Path(path).read_text())
+    except OSError as error:
+        raise SpecificationError(f"specification {path}", error.strerror or str(error)) from None
+    except UnicodeDecodeError:
+        raise SpecificationError(f"specification {path}", "is not UTF-8 text") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SpecificationError(f"specification {path}", str(error)) from None
+    name = raw.get("name")
+    if not isinstance(name, str) or not name:
+        raise SpecificationError("name", f"missing in {path}")
+    section = raw.get("section")
+    if not isinstance(section, str):
+        raise SpecificationError("section", f"missing in {path}")
+    filter_table = _table(raw, "filter", path)
+    capacitors = _table(raw, "capacitors", path)
+    supply = _table(raw, "supply", path)
+    amplitude = _table(raw, "amplitude", path)
+    kind = _value(filter_table, "kind", "filter")
+    prototype = _value(filter_table, "prototype", "filter")
+    for key, value in (("kind", kind), ("prototype", prototype)):
+        if not isinstance(value, str):
+            raise SpecificationError(f"filter.{key}", f"expected a name, got {value!r}")
+    if kind not in KINDS:
+        raise SpecificationError("filter.kind", f"{kind!r} is not built; built: {', '.join(sorted(KINDS))}")
+    if prototype not in KINDS[kind]:
+        raise SpecificationError("filter.prototype", f"{prototype!r} is not built for a {kind}")
+    band = _value(amplitude, "passband_hz", "amplitude")
+    if not isinstance(band, list) or len(band) != 2:
+        raise SpecificationError("amplitude.passband_hz", f"expected [f1, f2], got {band!r}")
+    return FilterSpecification(
+        name=name,
+        section=section,
+        kind=kind,
+        prototype=prototype,
+        f0_hz=require_positive("filter.f0_hz", _value(filter_table, "f0_hz", "filter")),
+        gain=require_positive("filter.gain", _value(filter_table, "gain", "filter")),
+        c1_f=require_positive("capacitors.c1_pf", _value(capacitors, "c1_pf", "capacitors")) * 1e-12,
+        c2_f=require_positive("capacitors.c2_pf", _value(capacitors, "c2_pf", "capacitors")) * 1e-12,
+        load_f=require_finite("capacitors.load_pf", _value(capacitors, "load_pf", "capacitors")) * 1e-12,
+        vdd_v=require_positive("supply.vdd_v", _value(supply, "vdd_v", "supply")),
+        passband_hz=(require_finite("amplitude.passband_hz", band[0]), require_finite("amplitude.passband_hz", band[1])),
+        test_hz=require_positive("amplitude.test_hz", _value(amplitude, "test_hz", "amplitude")),
+        test_peak_v=require_positive("amplitude.test_peak_v", _value(amplitude, "test_peak_v", "amplitude")),
+        margin=require_positive("amplitude.margin", _value(amplitude, "margin", "amplitude")),
+    )

@@ -1,0 +1,41 @@
+# zarif-sizer
+
+zarif-sizer turns a filter specification into sized transistor netlists, schematics and layouts on SKY130. Its method is the OTA-C synthesis of Analog Signal Processing, section 8.3 (CMOS OTA-C active filters). The first block is `gmc_lpf`, a second-order gm-C Butterworth lowpass at 1 MHz on a 1.2 V supply, built from two five-transistor transconductors, `ota_gm1` and `ota_gm2`.
+
+## Commands
+
+On a fresh machine these two commands do all set-up.
+
+| command | what it does |
+|---|---|
+| `make` | makes the virtual environment `.venv`, installs the package and runs the main job on the default specification `specs/gmc_lpf.toml`, writing `build/sized/gmc_lpf.md` |
+| `make test` | makes the environment and the schematic netlists, then runs the tests with pytest |
+
+Further targets build the views and judge them.
+
+| target | output |
+|---|---|
+| `make schematics` | rewrites the committed schematics in `schematics/` from `design/gmc_lpf.sizes.toml` |
+| `make netlists` | SPICE netlists of the schematics in `build/netlist/`, written by xschem |
+| `make layout` | device cells from Magic's generators (`layout/devices.tcl`) and the placed and wired cells from `layout/place.py`, in `build/gds/` |
+| `make views` | all of the above that sign-off reads |
+| `make signoff` | `signoff run signoff/gmc_lpf.toml` on the views just built |
+| `make sweep` | the operating-point sweep `design/sweep_ota.sp` that gave the first OTA sizes, at tt, ss and ff |
+
+## Tools
+
+The flow needs ngspice, xschem, Magic, KLayout's Python module and the sky130A process kit under `PDK_ROOT`. It also needs `signoff`, the sign-off command of the analog platform group. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. What is not met yet stands in `signoff/pending`, one row each. The limits of the specification are in `signoff/gmc_lpf.limits.toml`, which the project copies unchanged and never edits.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `zarif_sizer/` | the package: prototypes, synthesis, the amplitude bound, the specification reader, the schematic writer and the command line |
+| `specs/` | filter specifications |
+| `design/` | the committed sizes and the sweep that made them |
+| `schematics/` | xschem schematics, generated from the sizes |
+| `layout/` | the device generator script and the placement |
+| `benches/` | ngspice decks that sign-off runs |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | the design review table and the transconductor notes |
+| `tests/` | unit tests, their cases and the planted faults |
