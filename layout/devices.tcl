@@ -1,6 +1,5 @@
-# Draws every device variant that the placement asks for, each as a cell of its own in its own GDS.
-# Run: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/devices.tcl
-# with DEVICE_LIST naming the list that zarif-sizer wrote and DEVICE_DIR the output folder.
+# Magic takes no script arguments in batch mode, so the device list that layout/place.py writes
+# and the output folder come in DEVICE_LIST and DEVICE_DIR.
 
 set list_path $env(DEVICE_LIST)
 set out_dir $env(DEVICE_DIR)

@@ -181,10 +181,6 @@ class Builder:
         return cell
 
     def analyse(self, cell, name):
-        def boxes(layer):
-            region = db.Region(cell.begin_shapes_rec(self.layer[layer]))
-            return [polygon.bbox() for polygon in region.each()]
-
         layers = {layer: db.Region(cell.begin_shapes_rec(self.layer[layer])).bbox() for layer in ROW_MERGED}
         if name in ("ptap", "ntap"):
             return Geometry(db.Box(), [], [], layers)

@@ -1,10 +1,9 @@
-import copy
-import json
 import re
 import tomllib
 from pathlib import Path
 
 import pytest
+from sizes_edit import committed, sizes_file
 
 from zarif_sizer import emit
 from zarif_sizer.errors import SpecificationError
@@ -34,26 +33,6 @@ PINS = [("ipin", "inp"), ("ipin", "inn"), ("opin", "out"), ("ipin", "vbn"), ("io
 DEVICE = re.compile(r"^C \{sky130_fd_pr/(\w+)\.sym\} (-?\d+) (-?\d+) (\d+) (\d+) \{(.*)\}$")
 LABEL = re.compile(r"^C \{lab_pin\.sym\} (-?\d+) (-?\d+) \d+ \d+ \{name=\w+ lab=(\w+)\}$")
 PIN = re.compile(r"^C \{(ipin|opin|iopin)\.sym\} \S+ \S+ \d+ \d+ \{name=\w+ lab=(\w+)\}$")
-
-
-def committed():
-    return tomllib.loads(SIZES.read_text())
-
-
-def toml_text(table, prefix=""):
-    lines = [f"{key} = {json.dumps(value)}" for key, value in table.items() if not isinstance(value, dict)]
-    for key, value in table.items():
-        if isinstance(value, dict):
-            lines += ["", f"[{prefix}{key}]", toml_text(value, f"{prefix}{key}.")]
-    return "\n".join(lines)
-
-
-def sizes_file(folder, edit):
-    raw = copy.deepcopy(committed())
-    edit(raw)
-    path = folder / "sizes.toml"
-    path.write_text(toml_text(raw) + "\n")
-    return path
 
 
 def setter(*keys, value):

@@ -1,11 +1,10 @@
 import copy
 import importlib.util
-import json
 import sys
-import tomllib
 from pathlib import Path
 
 import pytest
+from sizes_edit import committed, sizes_file
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZES = ROOT / "design" / "gmc_lpf.sizes.toml"
@@ -21,26 +20,6 @@ def load_place():
 
 
 place = load_place()
-
-
-def committed():
-    return tomllib.loads(SIZES.read_text())
-
-
-def toml_text(table, prefix=""):
-    lines = [f"{key} = {json.dumps(value)}" for key, value in table.items() if not isinstance(value, dict)]
-    for key, value in table.items():
-        if isinstance(value, dict):
-            lines += ["", f"[{prefix}{key}]", toml_text(value, f"{prefix}{key}.")]
-    return "\n".join(lines)
-
-
-def sizes_file(folder, edit):
-    raw = copy.deepcopy(committed())
-    edit(raw)
-    path = folder / "sizes.toml"
-    path.write_text(toml_text(raw) + "\n")
-    return path
 
 
 def terminals(slot):

@@ -1,8 +1,8 @@
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from .errors import SpecificationError
+from .spec import read_toml
 
 OTA_CELLS = ("ota_gm1", "ota_gm2")
 OTA_PARTS = ("pair", "mirror", "tail")
@@ -26,19 +26,8 @@ class Part:
         return self.w_um * self.fingers
 
 
-def _load(path):
-    try:
-        return tomllib.loads(Path(path).read_text())
-    except OSError as error:
-        raise SpecificationError(f"sizes file {path}", error.strerror or str(error)) from None
-    except UnicodeDecodeError:
-        raise SpecificationError(f"sizes file {path}", "is not UTF-8 text") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SpecificationError(f"sizes file {path}", str(error)) from None
-
-
 def read_sizes(path):
-    raw = _load(path)
+    raw = read_toml(path, "sizes file")
     cells = {}
     for cell in OTA_CELLS:
         if not isinstance(raw.get(cell), dict):
@@ -57,7 +46,7 @@ def read_sizes(path):
 
 
 def read_gm_targets(path):
-    raw = _load(path)
+    raw = read_toml(path, "sizes file")
     targets = {}
     for cell in OTA_CELLS:
         table = raw.get(cell)

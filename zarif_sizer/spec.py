@@ -38,15 +38,19 @@ def _value(table, key, section):
     return table[key]
 
 
-def read_specification(path) -> FilterSpecification:
+def read_toml(path, what):
     try:
-        raw = tomllib.loads(Path(path).read_text())
+        return tomllib.loads(Path(path).read_text())
     except OSError as error:
-        raise SpecificationError(f"specification {path}", error.strerror or str(error)) from None
+        raise SpecificationError(f"{what} {path}", error.strerror or str(error)) from None
     except UnicodeDecodeError:
-        raise SpecificationError(f"specification {path}", "is not UTF-8 text") from None
+        raise SpecificationError(f"{what} {path}", "is not UTF-8 text") from None
     except tomllib.TOMLDecodeError as error:
-        raise SpecificationError(f"specification {path}", str(error)) from None
+        raise SpecificationError(f"{what} {path}", str(error)) from None
+
+
+def read_specification(path) -> FilterSpecification:
+    raw = read_toml(path, "specification")
     name = raw.get("name")
     if not isinstance(name, str) or not name:
         raise SpecificationError("name", f"missing in {path}")
