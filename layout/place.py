@@ -1,10 +1,12 @@
 import argparse
 import sys
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
+
+from zarif_sizer import emit
+from zarif_sizer.errors import SpecificationError
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
@@ -19,8 +21,6 @@ ROW_MERGED = ("nsdm", "psdm", "lvtn", "npc", "nwell")
 
 PORTS = ("inp", "inn", "out", "vbn", "vdd", "vss")
 CELLS = ("ota_gm1", "ota_gm2")
-PARTS = ("pair", "mirror", "tail")
-MODELS = ("nfet_01v8_lvt", "pfet_01v8_lvt")
 
 # rules and pitches, in nm
 DIFF_GAP = 600
@@ -82,43 +82,26 @@ class Row:
 
 def read_sizes(path):
     try:
-        sizes = tomllib.loads(Path(path).read_text())
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        sys.exit(f"place.py: cannot read the sizes {path}: {error}")
-    for cell in CELLS:
-        table = sizes.get(cell)
-        if not isinstance(table, dict):
-            sys.exit(f"place.py: {path} has no [{cell}] table")
-        for key in table:
-            if key not in PARTS and key != "gm_us":
-                sys.exit(f"place.py: [{cell}.{key}] in {path} is no part of the OTA")
-        for part in PARTS:
-            entry = table.get(part)
-            if not isinstance(entry, dict):
-                sys.exit(f"place.py: {path} has no [{cell}.{part}] table")
-            for key in ("model", "w_um", "l_um", "fingers"):
-                if key not in entry:
-                    sys.exit(f"place.py: [{cell}.{part}] in {path} has no {key}")
-            if entry["model"] not in MODELS:
-                sys.exit(f"place.py: [{cell}.{part}] in {path} names the model {entry['model']!r}, not one of {sorted(MODELS)}")
-    return sizes
+        return emit.read_sizes(path).cells
+    except SpecificationError as error:
+        sys.exit(f"place.py: {error}")
 
 
 def ota_rows(cell_sizes):
-    pair, mirror, tail = (cell_sizes[part] for part in PARTS)
-    if pair["fingers"] % 2:
+    pair, mirror, tail = (cell_sizes[part] for part in emit.OTA_PARTS)
+    if pair.fingers % 2:
         sys.exit("place.py: the input pair needs an even finger count for its ABBA halves")
 
     def device(entry, fingers):
-        return Device(entry["model"], entry["w_um"], entry["l_um"], fingers)
+        return Device(entry.model, entry.w_um, entry.l_um, fingers)
 
     def dummy(entry, net):
         return Slot(device(entry, 1), net, net, net)
 
-    tail_row = Row([dummy(tail, "vss"), Slot(device(tail, tail["fingers"]), "vbn", "vss", "tail"), dummy(tail, "vss")])
+    tail_row = Row([dummy(tail, "vss"), Slot(device(tail, tail.fingers), "vbn", "vss", "tail"), dummy(tail, "vss")])
 
     # input pair ABBA: A is the inp device, whose drain feeds the mirror diode
-    half = device(pair, pair["fingers"] // 2)
+    half = device(pair, pair.fingers // 2)
     a = Slot(half, "inp", "tail", "mirror")
     b = Slot(half, "inn", "tail", "out")
     pair_row = Row([dummy(pair, "vss"), a, b, b, a, dummy(pair, "vss")])
@@ -126,7 +109,7 @@ def ota_rows(cell_sizes):
     # mirror interdigitated finger by finger: A is the diode side
     finger = device(mirror, 1)
     mirror_slots = [dummy(mirror, "vdd")]
-    for index in range(2 * mirror["fingers"]):
+    for index in range(2 * mirror.fingers):
         drain = "mirror" if index % 2 == 0 else "out"
         mirror_slots.append(Slot(finger, "mirror", "vdd", drain))
     mirror_slots.append(dummy(mirror, "vdd"))

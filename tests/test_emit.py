@@ -3,13 +3,12 @@ import tomllib
 from pathlib import Path
 
 import pytest
-from sizes_edit import committed, sizes_file
+from sizes_edit import SIZES, committed, sizes_file
 
 from zarif_sizer import emit
 from zarif_sizer.errors import SpecificationError
 
 ROOT = Path(__file__).resolve().parent.parent
-SIZES = ROOT / "design" / "gmc_lpf.sizes.toml"
 SCHEMATICS = ROOT / "schematics"
 CELLS = ("ota_gm1", "ota_gm2")
 PARTS = ("pair", "mirror", "tail")
@@ -64,7 +63,8 @@ def both_cells(part, key, value):
 
 def test_committed_sizes_read_back():
     raw = committed()
-    cells, finger_current_ua = emit.read_sizes(SIZES)
+    sizes = emit.read_sizes(SIZES)
+    cells, finger_current_ua = sizes.cells, sizes.finger_current_ua
     assert sorted(cells) == sorted(CELLS)
     for cell in CELLS:
         assert sorted(cells[cell]) == sorted(PARTS)
@@ -117,6 +117,8 @@ def test_garbled_sizes_file(tmp_path, content):
     pytest.param(setter("bias", "finger_current_ua", value=0.0), "bias.finger_current_ua", id="current-0"),
     pytest.param(setter("bias", "finger_current_ua", value=-2.09), "bias.finger_current_ua", id="current-negative"),
     pytest.param(remover("bias"), "bias.finger_current_ua", id="missing-bias"),
+    pytest.param(remover("ota_gm2", "gm_us"), "ota_gm2.gm_us", id="missing-gm"),
+    pytest.param(setter("ota_gm1", "gm_us", value=0.0), "ota_gm1.gm_us", id="gm-0"),
     pytest.param(setter("ota_gm2", "pair", "fingers", value=7), "ota_gm2.pair", id="gm2-pair-fewer"),
     pytest.param(setter("ota_gm2", "pair", "fingers", value=9), "ota_gm2.pair", id="gm2-pair-more"),
     pytest.param(setter("ota_gm2", "mirror", "fingers", value=3), "ota_gm2.mirror", id="gm2-mirror-fewer"),
@@ -135,7 +137,7 @@ def test_bad_sizes(tmp_path, edit, quantity):
     ("tail", "l_um", emit.MINIMUM_LENGTH_UM),
 ])
 def test_sizes_at_the_limit_pass(tmp_path, part, key, value):
-    cells, _ = emit.read_sizes(sizes_file(tmp_path, both_cells(part, key, value)))
+    cells = emit.read_sizes(sizes_file(tmp_path, both_cells(part, key, value))).cells
     for cell in CELLS:
         assert getattr(cells[cell][part], key) == value
 
@@ -175,7 +177,7 @@ def pin_labels(text):
 
 @pytest.fixture(scope="module")
 def cells():
-    return emit.read_sizes(SIZES)[0]
+    return emit.read_sizes(SIZES).cells
 
 
 @pytest.mark.parametrize("cell", CELLS)

@@ -1,13 +1,12 @@
-import copy
+import dataclasses
 import importlib.util
 import sys
 from pathlib import Path
 
 import pytest
-from sizes_edit import committed, sizes_file
+from sizes_edit import SIZES, sizes_file
 
 ROOT = Path(__file__).resolve().parent.parent
-SIZES = ROOT / "design" / "gmc_lpf.sizes.toml"
 CELLS = ("ota_gm1", "ota_gm2")
 
 
@@ -34,12 +33,12 @@ def check_dummies(row, entry, net):
     for dummy in (row.slots[0], row.slots[-1]):
         assert dummy.device.fingers == 1
         assert terminals(dummy) == (net, net, net)
-        assert shape(dummy) == (entry["model"], entry["w_um"], entry["l_um"])
+        assert shape(dummy) == (entry.model, entry.w_um, entry.l_um)
 
 
 @pytest.fixture(scope="module")
 def sizes():
-    return committed()
+    return place.read_sizes(SIZES)
 
 
 @pytest.fixture(scope="module")
@@ -63,8 +62,8 @@ def test_tail_row(sizes, rows, cell):
     check_dummies(tail, entry, "vss")
     device = tail.slots[1]
     assert terminals(device) == ("vbn", "vss", "tail")
-    assert device.device.fingers == entry["fingers"]
-    assert shape(device) == (entry["model"], entry["w_um"], entry["l_um"])
+    assert device.device.fingers == entry.fingers
+    assert shape(device) == (entry.model, entry.w_um, entry.l_um)
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -78,22 +77,22 @@ def test_pair_row_is_abba(sizes, rows, cell):
     assert [halves.get((slot.gate, slot.drain)) for slot in active] == ["A", "B", "B", "A"]
     for slot in active:
         assert slot.source == "tail"
-        assert slot.device.fingers == entry["fingers"] // 2
-        assert shape(slot) == (entry["model"], entry["w_um"], entry["l_um"])
+        assert slot.device.fingers == entry.fingers // 2
+        assert shape(slot) == (entry.model, entry.w_um, entry.l_um)
 
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_mirror_row_interdigitated(sizes, rows, cell):
     mirror = rows[cell][2]
     entry = sizes[cell]["mirror"]
-    assert len(mirror.slots) == 2 * entry["fingers"] + 2
+    assert len(mirror.slots) == 2 * entry.fingers + 2
     check_dummies(mirror, entry, "vdd")
     active = mirror.slots[1:-1]
-    assert [slot.drain for slot in active] == ["mirror", "out"] * entry["fingers"]
+    assert [slot.drain for slot in active] == ["mirror", "out"] * entry.fingers
     for slot in active:
         assert (slot.gate, slot.source) == ("mirror", "vdd")
         assert slot.device.fingers == 1
-        assert shape(slot) == (entry["model"], entry["w_um"], entry["l_um"])
+        assert shape(slot) == (entry.model, entry.w_um, entry.l_um)
 
 
 def fingers(slots):
@@ -111,8 +110,7 @@ def test_gm2_rows_double_gm1(rows):
 
 @pytest.mark.parametrize("fingers", [3, 5])
 def test_odd_pair_fingers_exit(sizes, fingers):
-    cell = copy.deepcopy(sizes["ota_gm1"])
-    cell["pair"]["fingers"] = fingers
+    cell = dict(sizes["ota_gm1"], pair=dataclasses.replace(sizes["ota_gm1"]["pair"], fingers=fingers))
     with pytest.raises(SystemExit, match="even finger count"):
         place.ota_rows(cell)
 
@@ -150,11 +148,11 @@ def add_part(raw):
 
 
 @pytest.mark.parametrize("edit, message", [
-    pytest.param(lambda raw: raw.pop("ota_gm2"), r"no \[ota_gm2\] table", id="missing-cell"),
-    pytest.param(lambda raw: raw["ota_gm1"].pop("mirror"), r"no \[ota_gm1.mirror\]", id="missing-part"),
-    pytest.param(rename_part, r"\[ota_gm1.mirorr\] .* is no part", id="misspelt-part"),
-    pytest.param(add_part, "cascode", id="unknown-part"),
-    pytest.param(lambda raw: raw["ota_gm2"]["tail"].pop("fingers"), r"\[ota_gm2.tail\] .* has no fingers",
+    pytest.param(lambda raw: raw.pop("ota_gm2"), r"ota_gm2: no \[ota_gm2\] table", id="missing-cell"),
+    pytest.param(lambda raw: raw["ota_gm1"].pop("mirror"), r"ota_gm1\.mirror: is missing", id="missing-part"),
+    pytest.param(rename_part, r"ota_gm1\.mirorr: is not one of", id="misspelt-part"),
+    pytest.param(add_part, r"ota_gm1\.cascode: is not one of", id="unknown-part"),
+    pytest.param(lambda raw: raw["ota_gm2"]["tail"].pop("fingers"), r"ota_gm2\.tail\.fingers: is missing",
                  id="missing-key"),
 ])
 def test_bad_sizes_exit(tmp_path, edit, message):
@@ -163,12 +161,12 @@ def test_bad_sizes_exit(tmp_path, edit, message):
 
 
 def test_missing_sizes_file_exits(tmp_path):
-    with pytest.raises(SystemExit, match="cannot read the sizes .*absent.toml"):
+    with pytest.raises(SystemExit, match="place.py: sizes file .*absent.toml"):
         place.read_sizes(tmp_path / "absent.toml")
 
 
 def test_garbled_sizes_file_exits(tmp_path):
     path = tmp_path / "sizes.toml"
     path.write_text("[ota_gm1.pair\nfingers = 4\n")
-    with pytest.raises(SystemExit, match="cannot read the sizes"):
+    with pytest.raises(SystemExit, match="place.py: sizes file .*sizes.toml"):
         place.read_sizes(path)

@@ -20,8 +20,7 @@ def size(specification_path, sizes_path, out_dir):
     biquad = butterworth_lowpass(spec.f0_hz, spec.gain)
     sizing = section.size(biquad, spec.c1_f, spec.c2_f)
     network = section.network(sizing)
-    cells, finger_current_ua = emit.read_sizes(sizes_path)
-    targets = emit.read_gm_targets(sizes_path)
+    sizes = emit.read_sizes(sizes_path)
 
     lines = [
         f"{spec.name}: section ({section.name}) of Table 8.1, {section.kind}, {spec.prototype}",
@@ -33,10 +32,10 @@ def size(specification_path, sizes_path, out_dir):
     tails = []
     for index, cell in enumerate(emit.OTA_CELLS):
         gm_us = sizing.gm[index] * 1e6
-        target = targets[cell]
+        target = sizes.gm_us[cell]
         if not math.isclose(gm_us, target, rel_tol=GM_TOLERANCE):
             raise SpecificationError(f"{cell}.gm_us", f"is {target:g} in {sizes_path}, the synthesis gives {gm_us:.4g}")
-        tail_ua = finger_current_ua * cells[cell]["tail"].fingers
+        tail_ua = sizes.finger_current_ua * sizes.cells[cell]["tail"].fingers
         tails.append(tail_ua * 1e-6)
         lines.append(f"| {index + 1} | {cell} | {sizing.capacitance[index] * 1e12:g} | {gm_us:.4g} | {target:g} | {tail_ua:.3g} |")
 

@@ -26,35 +26,35 @@ class Part:
         return self.w_um * self.fingers
 
 
+@dataclass(frozen=True)
+class Sizes:
+    cells: dict
+    gm_us: dict
+    finger_current_ua: float
+
+
 def read_sizes(path):
     raw = read_toml(path, "sizes file")
-    cells = {}
+    cells, gm_us = {}, {}
     for cell in OTA_CELLS:
-        if not isinstance(raw.get(cell), dict):
+        table = raw.get(cell)
+        if not isinstance(table, dict):
             raise SpecificationError(cell, f"no [{cell}] table in {path}")
         known = set(OTA_PARTS) | {"gm_us"}
-        for key in raw[cell]:
+        for key in table:
             if key not in known:
                 raise SpecificationError(f"{cell}.{key}", f"is not one of {', '.join(sorted(known))}")
-        cells[cell] = {part: _part(raw[cell], cell, part) for part in OTA_PARTS}
+        target = table.get("gm_us")
+        if not isinstance(target, (int, float)) or not target > 0:
+            raise SpecificationError(f"{cell}.gm_us", f"must be a positive number in {path}")
+        gm_us[cell] = float(target)
+        cells[cell] = {part: _part(table, cell, part) for part in OTA_PARTS}
     bias = raw.get("bias")
     bias = bias.get("finger_current_ua") if isinstance(bias, dict) else None
     if not isinstance(bias, (int, float)) or not bias > 0:
         raise SpecificationError("bias.finger_current_ua", f"must be a positive number in {path}")
     _check_doubling(cells)
-    return cells, float(bias)
-
-
-def read_gm_targets(path):
-    raw = read_toml(path, "sizes file")
-    targets = {}
-    for cell in OTA_CELLS:
-        table = raw.get(cell)
-        value = table.get("gm_us") if isinstance(table, dict) else None
-        if not isinstance(value, (int, float)) or not value > 0:
-            raise SpecificationError(f"{cell}.gm_us", f"must be a positive number in {path}")
-        targets[cell] = float(value)
-    return targets
+    return Sizes(cells, gm_us, float(bias))
 
 
 def _part(table, cell, part):
@@ -130,7 +130,7 @@ def ota_schematic(parts):
 
 
 def write_schematics(sizes_path, out_dir):
-    cells, _ = read_sizes(sizes_path)
+    cells = read_sizes(sizes_path).cells
     out = Path(out_dir)
     out.mkdir(parents=True, exist_ok=True)
     written = []
