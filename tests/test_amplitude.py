@@ -12,8 +12,8 @@ from zarif_sizer.amplitude import (
     window_bound,
 )
 from zarif_sizer.errors import SpecificationError
-from zarif_sizer.prototype import butterworth_lowpass
-from zarif_sizer.synthesis import lowpass_b_network, size_lowpass_b
+from zarif_sizer.prototype import butterworth
+from zarif_sizer.synthesis import LOWPASS_B
 
 F0 = 1e6
 C = 10e-12
@@ -31,12 +31,12 @@ def constant(gain):
 
 @pytest.fixture(scope="module")
 def sizing():
-    return size_lowpass_b(butterworth_lowpass(F0), C, C)
+    return LOWPASS_B.size(butterworth(F0), C, C)
 
 
 @pytest.fixture(scope="module")
 def network(sizing):
-    return lowpass_b_network(sizing)
+    return LOWPASS_B.network(sizing)
 
 
 # hand-calculable maxima of the Butterworth section

@@ -1,8 +1,8 @@
 import pytest
 
 from zarif_sizer.amplitude import max_input_amplitude
-from zarif_sizer.prototype import butterworth_lowpass
-from zarif_sizer.synthesis import lowpass_b_network, size_lowpass_b
+from zarif_sizer.prototype import Biquad, butterworth
+from zarif_sizer.synthesis import ALLPASS_I, LOWPASS_B
 
 # Comparison with the worked example of Analog Signal Processing, section 8.3.
 # Its Vs and Is come from a symmetric OTA at ±5 V with 3 um devices, so they
@@ -34,12 +34,12 @@ TERMS = {
 
 @pytest.fixture(scope="module")
 def sizing():
-    return size_lowpass_b(butterworth_lowpass(F0), C1, C2)
+    return LOWPASS_B.size(butterworth(F0), C1, C2)
 
 
 @pytest.fixture(scope="module")
 def bound(sizing):
-    network = lowpass_b_network(sizing)
+    network = LOWPASS_B.network(sizing)
     return max_input_amplitude(
         network.voltages, network.currents, band=PASSBAND, voltage_limit=VS, current_limit=IS
     )
@@ -70,3 +70,44 @@ def test_term(bound, name):
 def test_bound(bound):
     assert bound.least.name == "Is1/|Y1|max"
     assert bound.value == pytest.approx(0.34, rel=TOLERANCE)
+
+
+# The second example is the allpass section (i) with the denominator of the
+# first and the same OTAs. The text gives only the result. The band is taken
+# as the first example's passband, and with OTA4 at gm2 all five OTAs come out
+# at 1.33 mA/V, which is what "the same OTAs" asks for.
+ALLPASS_BOUND = 0.21
+
+
+@pytest.fixture(scope="module")
+def allpass():
+    denominator = butterworth(F0)
+    biquad = Biquad(a2=1.0, a1=-denominator.b1, a0=denominator.b0, b1=denominator.b1, b0=denominator.b0)
+    sizing = ALLPASS_I.size(biquad, C1, C2)
+    network = ALLPASS_I.network(sizing)
+    bound = max_input_amplitude(
+        network.voltages, network.currents, band=PASSBAND, voltage_limit=VS, current_limit=IS
+    )
+    return sizing, bound
+
+
+def test_allpass_uses_five_equal_otas(allpass):
+    sizing, _ = allpass
+    assert sizing.gm == pytest.approx([1.33e-3] * 5, rel=GM_TOLERANCE)
+
+
+def test_allpass_bound(allpass):
+    sizing, bound = allpass
+    assert bound.value == pytest.approx(ALLPASS_BOUND, rel=TOLERANCE)
+    # |Y1| = gm1 |1 - G| reaches 2 gm1 at f0, where the allpass turns the phase by 180 degrees
+    assert bound.least.name == "Is1/|Y1|max"
+    assert bound.least.peak == pytest.approx(2 * sizing.gm[0], rel=1e-6)
+
+
+def test_allpass_current_terms_are_the_least(allpass):
+    # the text: the last five terms lie well below the first five
+    _, bound = allpass
+    voltage = [term.value for term in bound.terms if term.kind == "voltage"]
+    current = [term.value for term in bound.terms if term.kind == "current"]
+    assert len(voltage) == len(current) == 5
+    assert max(current) < min(voltage)

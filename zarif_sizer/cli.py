@@ -4,11 +4,11 @@ import sys
 from pathlib import Path
 
 from . import emit
-from .amplitude import peak_magnitude
-from .errors import SpecificationError
-from .prototype import butterworth_lowpass
-from .spec import read_specification
-from .synthesis import get_section
+from .amplitude import check_band, max_input_amplitude, peak_magnitude
+from .errors import SpecificationError, require_positive
+from .prototype import APPROXIMATIONS, KINDS, Biquad, design
+from .spec import COEFFICIENTS, read_specification
+from .synthesis import SECTIONS, get_section
 
 # the committed gm targets of the cells may differ from the synthesis by rounding alone
 GM_TOLERANCE = 0.005
@@ -17,10 +17,14 @@ GM_TOLERANCE = 0.005
 def size(specification_path, sizes_path, out_dir):
     spec = read_specification(specification_path)
     section = get_section(spec.section)
-    biquad = butterworth_lowpass(spec.f0_hz, spec.gain)
+    biquad = spec.biquad
     sizing = section.size(biquad, spec.c1_f, spec.c2_f)
     network = section.network(sizing)
     sizes = emit.read_sizes(sizes_path)
+    if section.ota_count != len(emit.OTA_CELLS):
+        raise SpecificationError(
+            "section", f"section ({section.name}) has {section.ota_count} OTAs, and {sizes_path} sizes {len(emit.OTA_CELLS)}"
+        )
 
     lines = [
         f"{spec.name}: section ({section.name}) of Table 8.1, {section.kind}, {spec.prototype}",
@@ -56,6 +60,101 @@ def size(specification_path, sizes_path, out_dir):
     return text
 
 
+def _escaped(text):
+    return text.replace("|", "\\|")
+
+
+def synth(section_name, biquad, c1, c2, vs, current_limit, band):
+    """The table of one section: gm of each OTA, the node functions' maxima over `band` and equation 8.15."""
+    section = get_section(section_name)
+    sizing = section.size(biquad, c1, c2)
+    network = section.network(sizing)
+    band = check_band(band)
+    bound = max_input_amplitude(
+        network.voltages, network.currents, band=band, voltage_limit=vs, current_limit=current_limit,
+        ota_count=section.ota_count,
+    )
+    terms = {term.name: term for term in bound.terms}
+    lines = [
+        f"section ({section.name}), {section.kind}, G(s) = {section.form}",
+        f"a2 = {biquad.a2:.6g}, a1 = {biquad.a1:.6g}, a0 = {biquad.a0:.6g}, b1 = {biquad.b1:.6g}, b0 = {biquad.b0:.6g}",
+        f"f0 = {biquad.f0:.6g} Hz, Q = {biquad.q:.4f}, C1 = {c1 * 1e12:g} pF, C2 = {c2 * 1e12:g} pF",
+        "relations: " + ", ".join(section.relations),
+        "",
+        "| OTA | + input | - input | output | gm (uS) |",
+        "|---|---|---|---|---|",
+    ]
+    for number, (gm, ota) in enumerate(zip(sizing.gm, sizing.topology.otas), start=1):
+        lines.append(f"| {number} | {ota.plus} | {ota.minus} | {ota.output} | {gm * 1e6:.4g} |")
+    lines += [
+        "",
+        f"Node functions over {band[0]:g} Hz to {band[1]:g} Hz:",
+        "",
+        "| OTA | \\|H\\|max | at (Hz) | \\|Y\\|max (uA/V) | at (Hz) |",
+        "|---|---|---|---|---|",
+    ]
+    for number in range(1, section.ota_count + 1):
+        voltage, current = terms[f"Vs{number}/|H{number}|max"], terms[f"Is{number}/|Y{number}|max"]
+        lines.append(f"| {number} | {voltage.peak:.4g} | {voltage.frequency:.4g} | {current.peak * 1e6:.4g} "
+                     f"| {current.frequency:.4g} |")
+    lines += [
+        "",
+        f"Maximum input amplitude, equation 8.15, with Vs = {vs:g} V and Is = {current_limit * 1e6:g} uA:",
+        "",
+        "| term | limit | bound (V peak) |",
+        "|---|---|---|",
+    ]
+    for term in bound.terms:
+        limit = f"{term.limit:g} V" if term.kind == "voltage" else f"{term.limit * 1e6:g} uA"
+        lines.append(f"| {_escaped(term.name)} | {limit} | {term.value:.4g} |")
+    lines += ["", f"The maximum input amplitude is {bound.value:.4g} V peak, set by {bound.least.name}."]
+    return "\n".join(lines) + "\n"
+
+
+# options of synth by the quantity that the prototypes name; the kind comes from the section, so the prototype is at fault
+OPTIONS = {"f0": "--f0", "q": "--q", "gain": "--gain", "ripple_db": "--ripple-db", "kind": "--prototype"}
+OPTIONS.update({name: f"--{name}" for name in COEFFICIENTS})
+
+
+def _refuse(args, names, reason):
+    for name in names:
+        if getattr(args, name) is not None:
+            raise SpecificationError("--" + name.replace("_", "-"), reason)
+
+
+def _target(args, kind) -> Biquad:
+    given = [name for name in COEFFICIENTS if getattr(args, name) is not None]
+    if given:
+        _refuse(args, ("f0", "q", "gain", "ripple_db", "kind"), "is not used with the coefficients a2 to b0")
+        if args.prototype is not None:
+            raise SpecificationError("--prototype", "is not used with the coefficients a2 to b0")
+        for name in COEFFICIENTS:
+            if name not in given:
+                raise SpecificationError(f"--{name}", "is missing; give all of --a2, --a1, --a0, --b1 and --b0")
+        return Biquad(**{name: getattr(args, name) for name in COEFFICIENTS})
+    if args.f0 is None:
+        raise SpecificationError("--f0", "is missing; give --f0 with --q or --prototype, or the coefficients")
+    if args.q is not None and args.prototype is not None:
+        raise SpecificationError("--q", "and --prototype are alternatives; give one")
+    if args.q is None and args.prototype is None:
+        raise SpecificationError("--q", "is missing; give --q or --prototype")
+    if args.prototype != "chebyshev":
+        _refuse(args, ("ripple_db",), "is used by the chebyshev prototype only")
+    elif args.ripple_db is None:
+        raise SpecificationError("--ripple-db", "is missing; the chebyshev prototype needs it")
+    gain = 1.0 if args.gain is None else args.gain
+    if args.prototype is not None:
+        return design(kind, args.prototype, f0=args.f0, gain=gain, ripple_db=args.ripple_db)
+    return design(kind, "biquad", f0=args.f0, q=args.q, gain=gain)
+
+
+def _synth_biquad(args, kind) -> Biquad:
+    try:
+        return _target(args, kind)
+    except SpecificationError as error:
+        raise SpecificationError(OPTIONS.get(error.quantity, error.quantity), error.reason) from None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="zarif-sizer")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -66,10 +165,45 @@ def main(argv=None):
     emitting = commands.add_parser("emit", help="write the schematics from the sizes")
     emitting.add_argument("sizes")
     emitting.add_argument("--schematics", default="schematics")
+    synthesis = commands.add_parser("synth", help="size one section and print its amplitude bound")
+    synthesis.add_argument("section", choices=list(SECTIONS))
+    synthesis.add_argument("--f0", type=float, help="natural frequency, or the corner of --prototype (Hz)")
+    synthesis.add_argument("--q", type=float, help="pole quality factor")
+    synthesis.add_argument("--prototype", choices=APPROXIMATIONS)
+    synthesis.add_argument("--ripple-db", type=float, help="passband ripple of the chebyshev prototype (dB)")
+    synthesis.add_argument("--gain", type=float, help="gain of the target, 1 if not given")
+    synthesis.add_argument("--kind", choices=KINDS, help="kind of the general section")
+    for name in COEFFICIENTS:
+        synthesis.add_argument(f"--{name}", type=float, help="coefficient of G(s) in rad/s, instead of --f0; "
+                               "write a negative value as --a1=-2e7")
+    synthesis.add_argument("--c1", type=float, required=True, help="C1 (pF)")
+    synthesis.add_argument("--c2", type=float, required=True, help="C2 (pF)")
+    synthesis.add_argument("--vs", type=float, required=True, help="output voltage limit of every OTA (V peak)")
+    synthesis.add_argument("--is", dest="current_limit", type=float, required=True,
+                           help="output current limit of every OTA (uA)")
+    synthesis.add_argument("--band", type=float, nargs=2, metavar=("F1", "F2"), help="band (Hz), 0 to f0 if not given")
     args = parser.parse_args(argv)
     try:
         if args.command == "size":
             print(size(args.specification, args.sizes, args.out), end="")
+        elif args.command == "synth":
+            section = get_section(args.section)
+            kind = section.kind
+            if args.kind is not None and kind != "biquad":
+                raise SpecificationError(
+                    "--kind", f"is for the general section; section ({section.name}) is fixed to its kind, {kind}"
+                )
+            if kind == "biquad":
+                kind = args.kind
+                if kind is None and args.f0 is not None:
+                    raise SpecificationError("--kind", "is missing; the general section needs --kind with --f0")
+            biquad = _synth_biquad(args, kind)
+            band = args.band if args.band is not None else (0.0, biquad.f0 if args.f0 is None else args.f0)
+            c1 = require_positive("--c1", args.c1) * 1e-12
+            c2 = require_positive("--c2", args.c2) * 1e-12
+            vs = require_positive("--vs", args.vs)
+            current_limit = require_positive("--is", args.current_limit) * 1e-6
+            print(synth(args.section, biquad, c1, c2, vs, current_limit, band), end="")
         else:
             for path in emit.write_schematics(args.sizes, args.schematics):
                 print(f"zarif-sizer: wrote {path}")

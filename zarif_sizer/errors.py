@@ -15,6 +15,9 @@ class SpecificationError(ValueError):
 
 
 def require_finite(quantity: str, value) -> float:
+    # a TOML true or a quoted number would otherwise pass as 1.0 or as the number
+    if isinstance(value, (bool, str, bytes)):
+        raise SpecificationError(quantity, f"expected a number, got {value!r}")
     try:
         number = float(value)
     except (TypeError, ValueError):

@@ -6,6 +6,11 @@ from scipy import signal
 
 from .errors import SpecificationError, require_finite, require_positive
 
+KINDS = ("lowpass", "bandpass", "highpass", "notch", "allpass")
+# approximations that scipy.signal designs, second order, lowpass and highpass only
+APPROXIMATIONS = ("butterworth", "chebyshev", "bessel")
+PROTOTYPES = APPROXIMATIONS + ("biquad", "coefficients")
+
 
 @dataclass(frozen=True)
 class Biquad:
@@ -57,9 +62,99 @@ class Biquad:
         return (self.a2 * s**2 + self.a1 * s + self.a0) / (s**2 + self.b1 * s + self.b0)
 
 
-def butterworth_lowpass(f0, gain=1.0) -> Biquad:
-    """Second-order Butterworth lowpass with its -3 dB point at f0 (Hz) and DC gain `gain`."""
+def _kind(kind, allowed, prototype=None) -> str:
+    if not isinstance(kind, str) or kind not in allowed:
+        where = f" for the {prototype} prototype" if prototype else ""
+        raise SpecificationError("kind", f"{kind!r} is not built{where}; built: {', '.join(allowed)}")
+    return kind
+
+
+def _approximation(name, f0, kind, gain, design) -> Biquad:
+    kind = _kind(kind, ("lowpass", "highpass"), name)
     f0 = require_positive("f0", f0)
     gain = require_positive("gain", gain)
-    numerator, denominator = signal.butter(2, 2.0 * math.pi * f0, btype="lowpass", analog=True)
-    return Biquad.from_polynomials(gain * numerator, denominator)
+    numerator, denominator = design(2.0 * math.pi * f0, kind)
+    biquad = Biquad.from_polynomials(numerator, denominator)
+    # scale to the passband gain, taken at DC for a lowpass and at infinity for a highpass
+    passband = biquad.a0 / biquad.b0 if kind == "lowpass" else biquad.a2
+    if not passband > 0.0:
+        raise SpecificationError(name, f"scipy.signal returned a {kind} with passband gain {passband:g}")
+    scale = gain / passband
+    return Biquad(biquad.a2 * scale, biquad.a1 * scale, biquad.a0 * scale, biquad.b1, biquad.b0)
+
+
+def butterworth(f0, kind="lowpass", gain=1.0) -> Biquad:
+    """Second-order Butterworth with its -3 dB point at f0 (Hz) and passband gain `gain`."""
+    return _approximation(
+        "butterworth", f0, kind, gain, lambda omega, btype: signal.butter(2, omega, btype, analog=True)
+    )
+
+
+def chebyshev(f0, ripple_db, kind="lowpass", gain=1.0) -> Biquad:
+    """Second-order Chebyshev (type I) whose passband ends at f0 (Hz).
+
+    The passband gain `gain` is the gain at DC (lowpass) or at infinity
+    (highpass), which is the bottom of the ripple; the peak is ripple_db above it.
+    """
+    ripple_db = require_positive("ripple_db", ripple_db)
+    return _approximation(
+        "chebyshev", f0, kind, gain, lambda omega, btype: signal.cheby1(2, ripple_db, omega, btype, analog=True)
+    )
+
+
+def bessel(f0, kind="lowpass", gain=1.0) -> Biquad:
+    """Second-order Bessel (maximally flat delay) with its -3 dB point at f0 (Hz)."""
+    return _approximation(
+        "bessel", f0, kind, gain, lambda omega, btype: signal.bessel(2, omega, btype, analog=True, norm="mag")
+    )
+
+
+def standard(kind, f0, q, gain=1.0) -> Biquad:
+    """The second-order form of `kind` with natural frequency f0 (Hz), pole quality factor q and gain.
+
+    The gain is taken at DC for the lowpass and the notch, at infinity for the
+    highpass, at f0 for the bandpass and at every frequency for the allpass.
+    """
+    kind = _kind(kind, KINDS)
+    f0 = require_positive("f0", f0)
+    q = require_positive("q", q)
+    gain = require_positive("gain", gain)
+    omega0 = 2.0 * math.pi * f0
+    b1, b0 = omega0 / q, omega0**2
+    for name, value in (("q", b1), ("f0", b0)):
+        if not math.isfinite(value):
+            raise SpecificationError(name, f"is out of range: the denominator coefficient is {value}")
+    numerator = {
+        "lowpass": (0.0, 0.0, b0),
+        "bandpass": (0.0, b1, 0.0),
+        "highpass": (1.0, 0.0, 0.0),
+        "notch": (1.0, 0.0, b0),
+        "allpass": (1.0, -b1, b0),
+    }[kind]
+    a2, a1, a0 = (gain * value for value in numerator)
+    return Biquad(a2=a2, a1=a1, a0=a0, b1=b1, b0=b0)
+
+
+def design(kind, prototype, *, f0=None, q=None, gain=1.0, ripple_db=None, coefficients=None) -> Biquad:
+    """The biquad of a filter description, as a specification file or the command line gives it."""
+    kind = _kind(kind, KINDS)
+    if not isinstance(prototype, str) or prototype not in PROTOTYPES:
+        raise SpecificationError("prototype", f"{prototype!r} is not one of {', '.join(PROTOTYPES)}")
+    if prototype == "butterworth":
+        return butterworth(f0, kind, gain)
+    if prototype == "chebyshev":
+        return chebyshev(f0, ripple_db, kind, gain)
+    if prototype == "bessel":
+        return bessel(f0, kind, gain)
+    if prototype == "biquad":
+        return standard(kind, f0, q, gain)
+    if not isinstance(coefficients, dict):
+        raise SpecificationError("coefficients", f"expected a2, a1, a0, b1 and b0 by name, got {coefficients!r}")
+    names = ("a2", "a1", "a0", "b1", "b0")
+    for name in names:
+        if name not in coefficients:
+            raise SpecificationError(name, "is missing")
+    for name in coefficients:
+        if name not in names:
+            raise SpecificationError(str(name), f"is not a coefficient; expected {', '.join(names)}")
+    return Biquad(**coefficients)

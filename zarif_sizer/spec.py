@@ -3,8 +3,18 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .errors import SpecificationError, require_finite, require_positive
+from .prototype import KINDS, Biquad, design
+from .synthesis import get_section
 
-KINDS = {"lowpass": ("butterworth",)}
+# keys of the [filter] table besides kind and prototype, by prototype
+PROTOTYPE_KEYS = {
+    "butterworth": ("f0_hz", "gain"),
+    "chebyshev": ("f0_hz", "gain", "ripple_db"),
+    "bessel": ("f0_hz", "gain"),
+    "biquad": ("f0_hz", "q", "gain"),
+    "coefficients": ("coefficients",),
+}
+COEFFICIENTS = ("a2", "a1", "a0", "b1", "b0")
 
 
 @dataclass(frozen=True)
@@ -13,8 +23,7 @@ class FilterSpecification:
     section: str
     kind: str
     prototype: str
-    f0_hz: float
-    gain: float
+    biquad: Biquad
     c1_f: float
     c2_f: float
     load_f: float
@@ -49,6 +58,52 @@ def read_toml(path, what):
         raise SpecificationError(f"{what} {path}", str(error)) from None
 
 
+def _filter(table, path) -> tuple[str, str, Biquad]:
+    kind = _value(table, "kind", "filter")
+    prototype = _value(table, "prototype", "filter")
+    for key, value in (("kind", kind), ("prototype", prototype)):
+        if not isinstance(value, str):
+            raise SpecificationError(f"filter.{key}", f"expected a name, got {value!r}")
+    if kind not in KINDS:
+        raise SpecificationError("filter.kind", f"{kind!r} is not one of {', '.join(KINDS)}")
+    if prototype not in PROTOTYPE_KEYS:
+        raise SpecificationError("filter.prototype", f"{prototype!r} is not one of {', '.join(PROTOTYPE_KEYS)}")
+    keys = PROTOTYPE_KEYS[prototype]
+    for key in table:
+        if key not in ("kind", "prototype") + keys:
+            raise SpecificationError(f"filter.{key}", f"is not used by the {prototype} prototype in {path}")
+    if prototype == "coefficients":
+        coefficients = table.get("coefficients")
+        if not isinstance(coefficients, dict):
+            raise SpecificationError("filter.coefficients", f"no [filter.coefficients] table in {path}")
+        for key in coefficients:
+            if key not in COEFFICIENTS:
+                raise SpecificationError(f"filter.coefficients.{key}", f"is not one of {', '.join(COEFFICIENTS)}")
+        values = {
+            key: require_finite(f"filter.coefficients.{key}", _value(coefficients, key, "filter.coefficients"))
+            for key in COEFFICIENTS
+        }
+        return kind, prototype, _designed("filter.coefficients.", kind, prototype, coefficients=values)
+    values = {key: require_positive(f"filter.{key}", _value(table, key, "filter")) for key in keys}
+    biquad = _designed(
+        "filter.",
+        kind,
+        prototype,
+        f0=values["f0_hz"],
+        q=values.get("q"),
+        gain=values["gain"],
+        ripple_db=values.get("ripple_db"),
+    )
+    return kind, prototype, biquad
+
+
+def _designed(prefix, kind, prototype, **values) -> Biquad:
+    try:
+        return design(kind, prototype, **values)
+    except SpecificationError as error:
+        raise SpecificationError(prefix + error.quantity, error.reason) from None
+
+
 def read_specification(path) -> FilterSpecification:
     raw = read_toml(path, "specification")
     name = raw.get("name")
@@ -61,15 +116,12 @@ def read_specification(path) -> FilterSpecification:
     capacitors = _table(raw, "capacitors", path)
     supply = _table(raw, "supply", path)
     amplitude = _table(raw, "amplitude", path)
-    kind = _value(filter_table, "kind", "filter")
-    prototype = _value(filter_table, "prototype", "filter")
-    for key, value in (("kind", kind), ("prototype", prototype)):
-        if not isinstance(value, str):
-            raise SpecificationError(f"filter.{key}", f"expected a name, got {value!r}")
-    if kind not in KINDS:
-        raise SpecificationError("filter.kind", f"{kind!r} is not built; built: {', '.join(sorted(KINDS))}")
-    if prototype not in KINDS[kind]:
-        raise SpecificationError("filter.prototype", f"{prototype!r} is not built for a {kind}")
+    kind, prototype, biquad = _filter(filter_table, path)
+    realised = get_section(section)
+    if realised.kind not in (kind, "biquad"):
+        raise SpecificationError(
+            "section", f"section ({section}) of Table 8.1 is a {realised.kind}, and filter.kind asks for a {kind}"
+        )
     band = _value(amplitude, "passband_hz", "amplitude")
     if not isinstance(band, list) or len(band) != 2:
         raise SpecificationError("amplitude.passband_hz", f"expected [f1, f2], got {band!r}")
@@ -78,8 +130,7 @@ def read_specification(path) -> FilterSpecification:
         section=section,
         kind=kind,
         prototype=prototype,
-        f0_hz=require_positive("filter.f0_hz", _value(filter_table, "f0_hz", "filter")),
-        gain=require_positive("filter.gain", _value(filter_table, "gain", "filter")),
+        biquad=biquad,
         c1_f=require_positive("capacitors.c1_pf", _value(capacitors, "c1_pf", "capacitors")) * 1e-12,
         c2_f=require_positive("capacitors.c2_pf", _value(capacitors, "c2_pf", "capacitors")) * 1e-12,
         load_f=require_finite("capacitors.load_pf", _value(capacitors, "load_pf", "capacitors")) * 1e-12,

@@ -22,6 +22,8 @@ Further targets build the views and judge them.
 | `make signoff` | `signoff run signoff/gmc_lpf.toml` on the views just built |
 | `make sweep` | the operating-point sweep `design/sweep_ota.sp` that gave the first OTA sizes, at tt, ss and ff |
 
+The command `zarif-sizer synth` sizes any section of Table 8.1, or the general structure of equation 8.12, for a target given by f0 and Q, by a named prototype or by its coefficients, and prints the gm of every OTA and the maximum input amplitude of equation 8.15. For example, `.venv/bin/zarif-sizer synth c --f0 1e6 --q 5 --c1 10 --c2 10 --vs 0.1 --is 4` sizes a 1 MHz bandpass with Q = 5. The networks and their derivation are in `doc/method.md`.
+
 ## Tools
 
 The flow needs ngspice, xschem, Magic, KLayout's Python module and the sky130A process kit under `PDK_ROOT`. It also needs `signoff`, the sign-off command of the analog platform group. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. What is not met yet stands in `signoff/pending`, one row each. The limits of the specification are in `signoff/gmc_lpf.limits.toml`, which the project copies unchanged and never edits.
@@ -30,12 +32,12 @@ The flow needs ngspice, xschem, Magic, KLayout's Python module and the sky130A p
 
 | folder | contents |
 |---|---|
-| `zarif_sizer/` | the package: prototypes, synthesis, the amplitude bound, the specification reader, the schematic writer and the command line |
+| `zarif_sizer/` | the package: prototypes, synthesis, nodal analysis, the amplitude bound, the specification reader, the schematic writer and the command line |
 | `specs/` | filter specifications |
 | `design/` | the committed sizes and the sweep that made them |
 | `schematics/` | xschem schematics, generated from the sizes |
 | `layout/` | the device generator script and the placement |
 | `benches/` | ngspice decks that sign-off runs |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review table and the transconductor notes |
+| `doc/` | the synthesis method, the design review table and the transconductor notes |
 | `tests/` | unit tests, their cases and the planted faults |
