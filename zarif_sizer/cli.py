@@ -6,8 +6,8 @@ from pathlib import Path
 from . import emit
 from .amplitude import check_band, max_input_amplitude, peak_magnitude
 from .errors import SpecificationError, require_positive
-from .prototype import APPROXIMATIONS, KINDS, Biquad, design
-from .spec import COEFFICIENTS, read_specification
+from .prototype import APPROXIMATIONS, COEFFICIENTS, KINDS, Biquad, design
+from .spec import read_specification
 from .synthesis import SECTIONS, get_section
 
 # the committed gm targets of the cells may differ from the synthesis by rounding alone

@@ -10,6 +10,7 @@ KINDS = ("lowpass", "bandpass", "highpass", "notch", "allpass")
 # approximations that scipy.signal designs, second order, lowpass and highpass only
 APPROXIMATIONS = ("butterworth", "chebyshev", "bessel")
 PROTOTYPES = APPROXIMATIONS + ("biquad", "coefficients")
+COEFFICIENTS = ("a2", "a1", "a0", "b1", "b0")
 
 
 @dataclass(frozen=True)
@@ -150,11 +151,10 @@ def design(kind, prototype, *, f0=None, q=None, gain=1.0, ripple_db=None, coeffi
         return standard(kind, f0, q, gain)
     if not isinstance(coefficients, dict):
         raise SpecificationError("coefficients", f"expected a2, a1, a0, b1 and b0 by name, got {coefficients!r}")
-    names = ("a2", "a1", "a0", "b1", "b0")
-    for name in names:
+    for name in COEFFICIENTS:
         if name not in coefficients:
             raise SpecificationError(name, "is missing")
     for name in coefficients:
-        if name not in names:
-            raise SpecificationError(str(name), f"is not a coefficient; expected {', '.join(names)}")
+        if name not in COEFFICIENTS:
+            raise SpecificationError(str(name), f"is not a coefficient; expected {', '.join(COEFFICIENTS)}")
     return Biquad(**coefficients)

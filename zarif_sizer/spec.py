@@ -14,7 +14,6 @@ PROTOTYPE_KEYS = {
     "biquad": ("f0_hz", "q", "gain"),
     "coefficients": ("coefficients",),
 }
-COEFFICIENTS = ("a2", "a1", "a0", "b1", "b0")
 
 
 @dataclass(frozen=True)
@@ -76,14 +75,7 @@ def _filter(table, path) -> tuple[str, str, Biquad]:
         coefficients = table.get("coefficients")
         if not isinstance(coefficients, dict):
             raise SpecificationError("filter.coefficients", f"no [filter.coefficients] table in {path}")
-        for key in coefficients:
-            if key not in COEFFICIENTS:
-                raise SpecificationError(f"filter.coefficients.{key}", f"is not one of {', '.join(COEFFICIENTS)}")
-        values = {
-            key: require_finite(f"filter.coefficients.{key}", _value(coefficients, key, "filter.coefficients"))
-            for key in COEFFICIENTS
-        }
-        return kind, prototype, _designed("filter.coefficients.", kind, prototype, coefficients=values)
+        return kind, prototype, _designed("filter.coefficients.", kind, prototype, coefficients=coefficients)
     values = {key: require_positive(f"filter.{key}", _value(table, key, "filter")) for key in keys}
     biquad = _designed(
         "filter.",
