@@ -107,6 +107,16 @@ def test_ota_count(name):
     assert len(sizing.gm) == len(network.voltages) == len(network.currents) == OTA_COUNTS[name]
 
 
+@pytest.mark.parametrize("name, constraints", [
+    ("b", ("a2 = 0", "a1 = 0", "a0 = b0")),
+    ("f", ("a2 = 0", "a1 = b0/b1", "a0 = b0")),
+    ("i", ("a2 = 1", "a1 = -b1", "a0 = b0")),
+    ("general", ("a2 > 0", "a1 ≠ 0", "a0 ≠ 0")),
+])
+def test_constraints_are_the_checked_ones(name, constraints):
+    assert SECTIONS[name].constraints == constraints
+
+
 def test_table_has_nine_sections():
     assert [section.name for section in TABLE_8_1] == list("abcdefghi")
     kinds = [section.kind for section in TABLE_8_1]

@@ -17,14 +17,14 @@ GM_TOLERANCE = 0.005
 def size(specification_path, sizes_path, out_dir):
     spec = read_specification(specification_path)
     section = get_section(spec.section)
-    biquad = spec.biquad
-    sizing = section.size(biquad, spec.c1_f, spec.c2_f)
-    network = section.network(sizing)
     sizes = emit.read_sizes(sizes_path)
     if section.ota_count != len(emit.OTA_CELLS):
         raise SpecificationError(
             "section", f"section ({section.name}) has {section.ota_count} OTAs, and {sizes_path} sizes {len(emit.OTA_CELLS)}"
         )
+    biquad = spec.biquad
+    sizing = section.size(biquad, spec.c1_f, spec.c2_f)
+    network = section.network(sizing)
 
     lines = [
         f"{spec.name}: section ({section.name}) of Table 8.1, {section.kind}, {spec.prototype}",
@@ -79,6 +79,7 @@ def synth(section_name, biquad, c1, c2, vs, current_limit, band):
         f"section ({section.name}), {section.kind}, G(s) = {section.form}",
         f"a2 = {biquad.a2:.6g}, a1 = {biquad.a1:.6g}, a0 = {biquad.a0:.6g}, b1 = {biquad.b1:.6g}, b0 = {biquad.b0:.6g}",
         f"f0 = {biquad.f0:.6g} Hz, Q = {biquad.q:.4f}, C1 = {c1 * 1e12:g} pF, C2 = {c2 * 1e12:g} pF",
+        "constraints: " + ", ".join(section.constraints),
         "relations: " + ", ".join(section.relations),
         "",
         "| OTA | + input | - input | output | gm (uS) |",

@@ -3,7 +3,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .errors import SpecificationError, require_finite, require_positive
-from .prototype import KINDS, Biquad, design
+from .prototype import Biquad, design
 from .synthesis import get_section
 
 # keys of the [filter] table besides kind and prototype, by prototype
@@ -63,8 +63,6 @@ def _filter(table, path) -> tuple[str, str, Biquad]:
     for key, value in (("kind", kind), ("prototype", prototype)):
         if not isinstance(value, str):
             raise SpecificationError(f"filter.{key}", f"expected a name, got {value!r}")
-    if kind not in KINDS:
-        raise SpecificationError("filter.kind", f"{kind!r} is not one of {', '.join(KINDS)}")
     if prototype not in PROTOTYPE_KEYS:
         raise SpecificationError("filter.prototype", f"{prototype!r} is not one of {', '.join(PROTOTYPE_KEYS)}")
     keys = PROTOTYPE_KEYS[prototype]

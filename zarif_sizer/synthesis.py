@@ -66,20 +66,63 @@ class Network:
 
 @dataclass(frozen=True)
 class Section:
-    """One OTA-C section of Analog Signal Processing, section 8.3: the general structure or a row of Table 8.1."""
+    """One OTA-C section of Analog Signal Processing, section 8.3: the general structure or a row of Table 8.1.
+
+    zero, positive and nonzero name the coefficients that the form needs to
+    be zero, positive or nonzero. equal holds (coefficient, relation) for each
+    coefficient that the form fixes, with the relation's value in FIXED.
+    transconductances gives gm of every OTA from the target and C1, C2, and
+    voltages the closed-form node voltages of the sizing. choose, where
+    given, picks the topology from the target.
+    """
 
     name: str
     kind: str
     form: str
     topology: Topology
-    constraints: tuple[str, ...]
     relations: tuple[str, ...]
-    size: Callable[[Biquad, float, float], Sizing]
-    network: Callable[[Sizing], Network]
+    transconductances: Callable[[Biquad, float, float], tuple[float, ...]]
+    voltages: Callable[[Sizing], Mapping[str, NodeFunction]]
+    zero: tuple[str, ...] = ()
+    positive: tuple[str, ...] = ()
+    nonzero: tuple[str, ...] = ()
+    equal: tuple[tuple[str, str], ...] = ()
+    choose: Callable[[Biquad], Topology] | None = None
 
     @property
     def ota_count(self) -> int:
         return len(self.topology.otas)
+
+    @property
+    def constraints(self) -> tuple[str, ...]:
+        return (
+            tuple(f"{name} = 0" for name in self.zero)
+            + tuple(f"{name} > 0" for name in self.positive)
+            + tuple(f"{name} ≠ 0" for name in self.nonzero)
+            + tuple(f"{name} = {relation}" for name, relation in self.equal)
+        )
+
+    def size(self, biquad: Biquad, c1, c2) -> Sizing:
+        """Check that `biquad` has the form of the section and size gm of every OTA for C1 and C2 (F)."""
+        if not isinstance(biquad, Biquad):
+            raise SpecificationError("biquad", f"expected a Biquad, got {type(biquad).__name__}")
+        c1, c2 = _capacitors(c1, c2)
+        _check_form(biquad, self)
+        topology = self.choose(biquad) if self.choose else self.topology
+        gm = tuple(self.transconductances(biquad, c1, c2))
+        return Sizing(section=self.name, gm=gm, capacitance=(c1, c2), topology=topology)
+
+    def network(self, sizing: Sizing) -> Network:
+        """Node functions of the sized section."""
+        if not isinstance(sizing, Sizing) or sizing.section != self.name:
+            raise SpecificationError("sizing", f"expected the sizing of section ({self.name})")
+        count = self.ota_count
+        if len(sizing.gm) != count or len(sizing.capacitance) != 2 or len(sizing.topology.otas) != count:
+            raise SpecificationError("sizing", f"section ({self.name}) has {count} OTAs and two capacitors")
+        gm = tuple(require_positive(f"gm{k}", value) for k, value in enumerate(sizing.gm, start=1))
+        capacitance = _capacitors(*sizing.capacitance)
+        checked = Sizing(section=self.name, gm=gm, capacitance=capacitance, topology=sizing.topology)
+        return _network(checked, self.voltages(checked))
 
 
 def _ota(plus, minus, output):
@@ -124,27 +167,31 @@ def _term_size(biquad: Biquad, name: str) -> float:
     return {"a2": biquad.b0, "a1": biquad.omega0, "a0": 1.0}[name] * abs(getattr(biquad, name))
 
 
-def _check_form(biquad, section, *, zero=(), positive=(), nonzero=(), equal=()):
-    """Stop unless `biquad` has the form of section `section`.
+# values of the relations that a section fixes a coefficient to
+FIXED = {
+    "b0": lambda biquad: biquad.b0,
+    "b0/b1": lambda biquad: biquad.b0 / biquad.b1,
+    "-b1": lambda biquad: -biquad.b1,
+    "1": lambda biquad: 1.0,
+}
 
-    zero and positive name coefficients; equal holds (name, relation, value)
-    for coefficients that the section fixes.
-    """
+
+def _check_form(biquad: Biquad, section: "Section") -> None:
     article = "an" if section.kind[0] in "aeiou" else "a"
     where = f"section ({section.name}) is {article} {section.kind}, {section.form},"
     scale = _numerator_scale(biquad)
-    for name in zero:
+    for name in section.zero:
         if _term_size(biquad, name) > COEFFICIENT_TOLERANCE * scale:
             raise SpecificationError(name, f"{where} and needs {name} = 0, got {getattr(biquad, name):.6g}")
-    for name in positive:
+    for name in section.positive:
         value = getattr(biquad, name)
         if not (value > 0.0 and _term_size(biquad, name) > COEFFICIENT_TOLERANCE * scale):
             raise SpecificationError(name, f"{where} and needs {name} > 0, got {value:.6g}")
-    for name in nonzero:
+    for name in section.nonzero:
         if not _term_size(biquad, name) > COEFFICIENT_TOLERANCE * scale:
             raise SpecificationError(name, f"{where} and needs {name} ≠ 0, got {getattr(biquad, name):.6g}")
-    for name, relation, value in equal:
-        actual = getattr(biquad, name)
+    for name, relation in section.equal:
+        actual, value = getattr(biquad, name), FIXED[relation](biquad)
         if not math.isclose(actual, value, rel_tol=COEFFICIENT_TOLERANCE):
             needs = relation if relation == f"{value:g}" else f"{relation} = {value:.6g}"
             raise SpecificationError(name, f"{where} and needs {name} = {needs}, got {actual:.6g}")
@@ -152,12 +199,6 @@ def _check_form(biquad, section, *, zero=(), positive=(), nonzero=(), equal=()):
 
 def _capacitors(c1, c2):
     return require_positive("C1", c1), require_positive("C2", c2)
-
-
-def _inputs(biquad, c1, c2):
-    if not isinstance(biquad, Biquad):
-        raise SpecificationError("biquad", f"expected a Biquad, got {type(biquad).__name__}")
-    return _capacitors(c1, c2)
 
 
 def _loop(biquad, c1, c2, a2=None):
@@ -170,10 +211,6 @@ def _loop(biquad, c1, c2, a2=None):
     # OTA2, so that with a2 = 1 (the allpass) the loop needs one OTA design.
     gm4 = gm2
     return (gm1, gm2, a2 * gm4, gm4)
-
-
-def _sizing(section, gm, c1, c2, topology=None):
-    return Sizing(section=section.name, gm=tuple(gm), capacitance=(c1, c2), topology=topology or section.topology)
 
 
 # closed-form node voltages
@@ -224,17 +261,6 @@ def _general_voltages(gm1, gm2, gm3, gm4, c1, c2, into_v1, into_v2):
     return {"v1": v1, "v2": v2, "out": out}
 
 
-def _checked(section, sizing):
-    if not isinstance(sizing, Sizing) or sizing.section != section.name:
-        raise SpecificationError("sizing", f"expected the sizing of section ({section.name})")
-    count = section.ota_count
-    if len(sizing.gm) != count or len(sizing.capacitance) != 2 or len(sizing.topology.otas) != count:
-        raise SpecificationError("sizing", f"section ({section.name}) has {count} OTAs and two capacitors")
-    gm = tuple(require_positive(f"gm{k}", value) for k, value in enumerate(sizing.gm, start=1))
-    capacitance = _capacitors(*sizing.capacitance)
-    return gm, capacitance
-
-
 def _network(sizing: Sizing, nodes: Mapping[str, NodeFunction]) -> Network:
     topology = sizing.topology
 
@@ -267,140 +293,36 @@ def _network(sizing: Sizing, nodes: Mapping[str, NodeFunction]) -> Network:
     )
 
 
-# the sections
-
-def _size_a(biquad, c1, c2):
-    c1, c2 = _inputs(biquad, c1, c2)
-    _check_form(biquad, LOWPASS_A, zero=("a2", "a1"), positive=("a0",))
-    return _sizing(LOWPASS_A, _loop(biquad, c1, c2) + (c1 * biquad.a0 / biquad.b1,), c1, c2)
+def _reduced_network(into_v1, into_out):
+    """Closed forms of the reduced structure, with the input transconductances picked by into_v1 and into_out."""
+    return lambda sizing: _reduced_voltages(*sizing.gm[:2], *sizing.capacitance, into_v1(sizing), into_out(sizing))
 
 
-def _network_a(sizing):
-    (gm1, gm2, gm3), (c1, c2) = _checked(LOWPASS_A, sizing)
-    return _network(sizing, _reduced_voltages(gm1, gm2, c1, c2, gm3, 0.0))
+def _general_network(into_v1, into_v2):
+    """Closed forms of the general structure, with the input transconductances picked by into_v1 and into_v2."""
+    return lambda sizing: _general_voltages(*sizing.gm[:4], *sizing.capacitance, into_v1(sizing), into_v2(sizing))
 
 
-def _size_b(biquad, c1, c2):
-    c1, c2 = _inputs(biquad, c1, c2)
-    _check_form(biquad, LOWPASS_B, zero=("a2", "a1"), equal=(("a0", "b0", biquad.b0),))
-    return _sizing(LOWPASS_B, _loop(biquad, c1, c2), c1, c2)
+def _no_input(sizing):
+    return 0.0
 
 
-def _network_b(sizing):
-    (gm1, gm2), (c1, c2) = _checked(LOWPASS_B, sizing)
-    return _network(sizing, _reduced_voltages(gm1, gm2, c1, c2, gm1, 0.0))
+def _from_input(number):
+    """gm of OTA `number` as it carries vin: positive with vin at its + input, negative at its - input."""
+
+    def signed(sizing):
+        ota, gm = sizing.topology.otas[number - 1], sizing.gm[number - 1]
+        return gm if ota.plus == INPUT else -gm
+
+    return signed
 
 
-def _size_c(biquad, c1, c2):
-    c1, c2 = _inputs(biquad, c1, c2)
-    _check_form(biquad, BANDPASS_C, zero=("a2", "a0"), positive=("a1",))
-    return _sizing(BANDPASS_C, _loop(biquad, c1, c2) + (c2 * biquad.a1,), c1, c2)
-
-
-def _network_c(sizing):
-    (gm1, gm2, gm3), (c1, c2) = _checked(BANDPASS_C, sizing)
-    return _network(sizing, _reduced_voltages(gm1, gm2, c1, c2, 0.0, gm3))
-
-
-def _size_d(biquad, c1, c2):
-    c1, c2 = _inputs(biquad, c1, c2)
-    _check_form(biquad, HIGHPASS_D, zero=("a1", "a0"), positive=("a2",))
-    return _sizing(HIGHPASS_D, _loop(biquad, c1, c2, biquad.a2), c1, c2)
-
-
-def _network_d(sizing):
-    (gm1, gm2, gm3, gm4), (c1, c2) = _checked(HIGHPASS_D, sizing)
-    return _network(sizing, _general_voltages(gm1, gm2, gm3, gm4, c1, c2, 0.0, 0.0))
-
-
-def _size_e(biquad, c1, c2):
-    c1, c2 = _inputs(biquad, c1, c2)
-    _check_form(biquad, BANDPASS_E, zero=("a2",), positive=("a1", "a0"))
-    gm = _loop(biquad, c1, c2) + (c1 * biquad.a0 / biquad.b1, c2 * biquad.a1)
-    return _sizing(BANDPASS_E, gm, c1, c2)
-
-
-def _network_e(sizing):
-    (gm1, gm2, gm3, gm4), (c1, c2) = _checked(BANDPASS_E, sizing)
-    return _network(sizing, _reduced_voltages(gm1, gm2, c1, c2, gm3, gm4))
-
-
-def _size_f(biquad, c1, c2):
-    c1, c2 = _inputs(biquad, c1, c2)
-    _check_form(
-        biquad,
-        BANDPASS_F,
-        zero=("a2",),
-        equal=(("a1", "b0/b1", biquad.b0 / biquad.b1), ("a0", "b0", biquad.b0)),
-    )
-    return _sizing(BANDPASS_F, _loop(biquad, c1, c2), c1, c2)
-
-
-def _network_f(sizing):
-    (gm1, gm2), (c1, c2) = _checked(BANDPASS_F, sizing)
-    return _network(sizing, _reduced_voltages(gm1, gm2, c1, c2, gm1, 0.0))
-
-
-def _size_g(biquad, c1, c2):
-    c1, c2 = _inputs(biquad, c1, c2)
-    _check_form(biquad, NOTCH_G, zero=("a1",), positive=("a2",), equal=(("a0", "b0", biquad.b0),))
-    return _sizing(NOTCH_G, _loop(biquad, c1, c2, biquad.a2), c1, c2)
-
-
-def _network_g(sizing):
-    (gm1, gm2, gm3, gm4), (c1, c2) = _checked(NOTCH_G, sizing)
-    return _network(sizing, _general_voltages(gm1, gm2, gm3, gm4, c1, c2, gm1, 0.0))
-
-
-def _size_h(biquad, c1, c2):
-    c1, c2 = _inputs(biquad, c1, c2)
-    _check_form(biquad, NOTCH_H, zero=("a1",), positive=("a2", "a0"))
-    gm = _loop(biquad, c1, c2, biquad.a2) + (c1 * biquad.a0 / biquad.b1,)
-    return _sizing(NOTCH_H, gm, c1, c2)
-
-
-def _network_h(sizing):
-    (gm1, gm2, gm3, gm4, gm5), (c1, c2) = _checked(NOTCH_H, sizing)
-    return _network(sizing, _general_voltages(gm1, gm2, gm3, gm4, c1, c2, gm5, 0.0))
-
-
-def _size_i(biquad, c1, c2):
-    c1, c2 = _inputs(biquad, c1, c2)
-    _check_form(
-        biquad,
-        ALLPASS_I,
-        equal=(("a2", "1", 1.0), ("a1", "-b1", -biquad.b1), ("a0", "b0", biquad.b0)),
-    )
-    gm = _loop(biquad, c1, c2, 1.0) + (c2 * biquad.b1,)
-    return _sizing(ALLPASS_I, gm, c1, c2)
-
-
-def _network_i(sizing):
-    (gm1, gm2, gm3, gm4, gm5), (c1, c2) = _checked(ALLPASS_I, sizing)
-    return _network(sizing, _general_voltages(gm1, gm2, gm3, gm4, c1, c2, gm1, gm5))
-
-
-def _size_general(biquad, c1, c2):
-    c1, c2 = _inputs(biquad, c1, c2)
-    _check_form(biquad, GENERAL, positive=("a2",), nonzero=("a1", "a0"))
-    gm = _loop(biquad, c1, c2, biquad.a2) + (c1 * abs(biquad.a0) / biquad.b1, c2 * abs(biquad.a1) / biquad.a2)
+def _general_topology(biquad):
     # OTA5 feeds +vin into v1 for a0 > 0; OTA6 feeds -vin into v2 for a1 > 0
-    otas = LOOP_GENERAL + (
+    return _general(LOOP_GENERAL + (
         INTO_V1 if biquad.a0 > 0.0 else FROM_V1,
         FROM_V2 if biquad.a1 > 0.0 else INTO_V2,
-    )
-    return _sizing(GENERAL, gm, c1, c2, _general(otas))
-
-
-def _injection(ota: Transconductor, gm: float) -> float:
-    return gm if ota.plus == INPUT else -gm
-
-
-def _network_general(sizing):
-    (gm1, gm2, gm3, gm4, gm5, gm6), (c1, c2) = _checked(GENERAL, sizing)
-    ota5, ota6 = sizing.topology.otas[4:]
-    nodes = _general_voltages(gm1, gm2, gm3, gm4, c1, c2, _injection(ota5, gm5), _injection(ota6, gm6))
-    return _network(sizing, nodes)
+    ))
 
 
 LOOP = "gm1/C1 = b0/b1"
@@ -411,100 +333,111 @@ GENERAL = Section(
     kind="biquad",
     form="(a2 s² + a1 s + a0) / (s² + b1 s + b0)",
     topology=_general(LOOP_GENERAL + (INTO_V1, FROM_V2)),
-    constraints=("a2 > 0", "a1 ≠ 0", "a0 ≠ 0"),
     relations=(LOOP, "gm2/C2 = b1/a2", OUTPUT_STAGE, "gm5/C1 = |a0|/b1", "gm6/C2 = |a1|/a2"),
-    size=_size_general,
-    network=_network_general,
+    transconductances=lambda q, c1, c2: _loop(q, c1, c2, q.a2) + (c1 * abs(q.a0) / q.b1, c2 * abs(q.a1) / q.a2),
+    voltages=_general_network(_from_input(5), _from_input(6)),
+    positive=("a2",),
+    nonzero=("a1", "a0"),
+    choose=_general_topology,
 )
 LOWPASS_A = Section(
     name="a",
     kind="lowpass",
     form="a0 / (s² + b1 s + b0)",
     topology=_reduced(LOOP_REDUCED + (INTO_V1,)),
-    constraints=("a2 = 0", "a1 = 0", "a0 > 0"),
     relations=(LOOP, "gm2/C2 = b1", "gm3/C1 = a0/b1"),
-    size=_size_a,
-    network=_network_a,
+    transconductances=lambda q, c1, c2: _loop(q, c1, c2) + (c1 * q.a0 / q.b1,),
+    voltages=_reduced_network(_from_input(3), _no_input),
+    zero=("a2", "a1"),
+    positive=("a0",),
 )
 LOWPASS_B = Section(
     name="b",
     kind="lowpass",
     form="a0 / (s² + b1 s + b0)",
     topology=_reduced(MERGED_REDUCED),
-    constraints=("a2 = 0", "a1 = 0", "a0 = b0"),
     relations=(LOOP, "gm2/C2 = b1"),
-    size=_size_b,
-    network=_network_b,
+    transconductances=lambda q, c1, c2: _loop(q, c1, c2),
+    voltages=_reduced_network(_from_input(1), _no_input),
+    zero=("a2", "a1"),
+    equal=(("a0", "b0"),),
 )
 BANDPASS_C = Section(
     name="c",
     kind="bandpass",
     form="a1 s / (s² + b1 s + b0)",
     topology=_reduced(LOOP_REDUCED + (INTO_OUT,)),
-    constraints=("a2 = 0", "a0 = 0", "a1 > 0"),
     relations=(LOOP, "gm2/C2 = b1", "gm3/C2 = a1"),
-    size=_size_c,
-    network=_network_c,
+    transconductances=lambda q, c1, c2: _loop(q, c1, c2) + (c2 * q.a1,),
+    voltages=_reduced_network(_no_input, _from_input(3)),
+    zero=("a2", "a0"),
+    positive=("a1",),
 )
 HIGHPASS_D = Section(
     name="d",
     kind="highpass",
     form="a2 s² / (s² + b1 s + b0)",
     topology=_general(LOOP_GENERAL),
-    constraints=("a1 = 0", "a0 = 0", "a2 > 0"),
     relations=(LOOP, OUTPUT_STAGE, "gm2/C2 = b1/a2"),
-    size=_size_d,
-    network=_network_d,
+    transconductances=lambda q, c1, c2: _loop(q, c1, c2, q.a2),
+    voltages=_general_network(_no_input, _no_input),
+    zero=("a1", "a0"),
+    positive=("a2",),
 )
 BANDPASS_E = Section(
     name="e",
     kind="bandpass",
     form="(a1 s + a0) / (s² + b1 s + b0)",
     topology=_reduced(LOOP_REDUCED + (INTO_V1, INTO_OUT)),
-    constraints=("a2 = 0", "a1 > 0", "a0 > 0"),
     relations=(LOOP, "gm2/C2 = b1", "gm3/C1 = a0/b1", "gm4/C2 = a1"),
-    size=_size_e,
-    network=_network_e,
+    transconductances=lambda q, c1, c2: _loop(q, c1, c2) + (c1 * q.a0 / q.b1, c2 * q.a1),
+    voltages=_reduced_network(_from_input(3), _from_input(4)),
+    zero=("a2",),
+    positive=("a1", "a0"),
 )
 BANDPASS_F = Section(
     name="f",
     kind="bandpass",
     form="(a1 s + a0) / (s² + b1 s + b0)",
     topology=_reduced(MERGED_REDUCED, output="v1"),
-    constraints=("a2 = 0", "a1 = b0/b1", "a0 = b0"),
     relations=(LOOP, "gm2/C2 = b1"),
-    size=_size_f,
-    network=_network_f,
+    transconductances=lambda q, c1, c2: _loop(q, c1, c2),
+    voltages=_reduced_network(_from_input(1), _no_input),
+    zero=("a2",),
+    equal=(("a1", "b0/b1"), ("a0", "b0")),
 )
 NOTCH_G = Section(
     name="g",
     kind="notch",
     form="(a2 s² + a0) / (s² + b1 s + b0)",
     topology=_general(MERGED_GENERAL),
-    constraints=("a1 = 0", "a2 > 0", "a0 = b0"),
     relations=(LOOP, "gm2/C2 = b1/a2", OUTPUT_STAGE),
-    size=_size_g,
-    network=_network_g,
+    transconductances=lambda q, c1, c2: _loop(q, c1, c2, q.a2),
+    voltages=_general_network(_from_input(1), _no_input),
+    zero=("a1",),
+    positive=("a2",),
+    equal=(("a0", "b0"),),
 )
 NOTCH_H = Section(
     name="h",
     kind="notch",
     form="(a2 s² + a0) / (s² + b1 s + b0)",
     topology=_general(LOOP_GENERAL + (INTO_V1,)),
-    constraints=("a1 = 0", "a2 > 0", "a0 > 0"),
     relations=(LOOP, "gm2/C2 = b1/a2", "gm5/C1 = a0/b1", OUTPUT_STAGE),
-    size=_size_h,
-    network=_network_h,
+    transconductances=lambda q, c1, c2: _loop(q, c1, c2, q.a2) + (c1 * q.a0 / q.b1,),
+    voltages=_general_network(_from_input(5), _no_input),
+    zero=("a1",),
+    positive=("a2", "a0"),
 )
 ALLPASS_I = Section(
     name="i",
     kind="allpass",
     form="(s² - b1 s + b0) / (s² + b1 s + b0)",
     topology=_general(MERGED_GENERAL + (INTO_V2,)),
-    constraints=("a2 = 1", "a1 = -b1", "a0 = b0"),
     relations=(LOOP, "gm2/C2 = b1/a2", "gm5/C2 = b1", "gm3/gm4 = 1"),
-    size=_size_i,
-    network=_network_i,
+    transconductances=lambda q, c1, c2: _loop(q, c1, c2, 1.0) + (c2 * q.b1,),
+    voltages=_general_network(_from_input(1), _from_input(5)),
+    equal=(("a2", "1"), ("a1", "-b1"), ("a0", "b0")),
 )
 
 TABLE_8_1 = (LOWPASS_A, LOWPASS_B, BANDPASS_C, HIGHPASS_D, BANDPASS_E, BANDPASS_F, NOTCH_G, NOTCH_H, ALLPASS_I)
