@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 SCHEMATICS := $(CELLS:%=schematics/%.sch)
 
-.PHONY: all size test venv schematics build/schematics netlists layout views signoff sweep clean pdk
+.PHONY: all size sizes tables build/tables test venv schematics build/schematics netlists layout views signoff clean pdk
 
 all: size
 
@@ -25,7 +25,18 @@ $(VENV)/installed: pyproject.toml
 	touch $@
 
 size: venv
-	$(VENV)/bin/zarif-sizer size $(SPEC) --sizes $(SIZES) --out build/sized
+	$(VENV)/bin/zarif-sizer size $(SPEC) --out build/sized
+
+# the committed sizes and predicted figures are the main job's output
+sizes: size
+	cp build/sized/gmc_lpf.sizes.toml build/sized/gmc_lpf.predicted.toml design/
+
+tables: pdk venv
+	$(PY) -m zarif_sizer.characterise --out zarif_sizer/tables --work build/tables/work
+
+# the same tables made again apart, for sign-off to compare with the committed ones
+build/tables: pdk venv
+	$(PY) -m zarif_sizer.characterise --out build/tables/out --work build/tables/work
 
 test: venv netlists
 	$(PY) -m pytest -q
@@ -53,19 +64,10 @@ layout: pdk venv
 	  || { tail -20 build/layout/magic.log; exit 1; }
 	$(PY) layout/place.py place --sizes $(SIZES) --devices build/layout/devices --out build/gds
 
-views: build/schematics netlists layout
+views: build/schematics build/tables netlists layout
 
 signoff: views
 	signoff run signoff/gmc_lpf.toml
-
-sweep: pdk
-	mkdir -p build/sweep
-	for corner in tt ss ff; do \
-	  printf '* sweep at %s\n.lib %s/sky130A/libs.tech/combined/sky130.lib.spice %s\n.include ../../design/sweep_ota.sp\n' \
-	    $$corner $(PDK_ROOT) $$corner > build/sweep/$$corner.sp; \
-	  echo "corner = $$corner"; (cd build/sweep && cp $(PDK_ROOT)/sky130A/libs.tech/ngspice/spinit .spiceinit && ngspice -b $$corner.sp) \
-	    | grep -E '^(temp|pair|mirror|tail|gain|gm)' || exit 1; \
-	done
 
 clean:
 	rm -rf build

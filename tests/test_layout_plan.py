@@ -124,12 +124,11 @@ def test_device_list_names_each_variant_once(tmp_path):
     assert len(lines) == len(set(lines))
     assert sorted(lines) == sorted([
         "mos nfet_lvt_w4_l1_nf1 nfet_01v8_lvt 4 1 1",
-        "mos nfet_lvt_w4_l1_nf2 nfet_01v8_lvt 4 1 2",
-        "mos nfet_lvt_w4_l1_nf4 nfet_01v8_lvt 4 1 4",
-        "mos nfet_lvt_w5_l2_nf1 nfet_01v8_lvt 5 2 1",
-        "mos nfet_lvt_w5_l2_nf2 nfet_01v8_lvt 5 2 2",
-        "mos nfet_lvt_w5_l2_nf4 nfet_01v8_lvt 5 2 4",
+        "mos nfet_lvt_w4_l1p5_nf1 nfet_01v8_lvt 4 1.5 1",
+        "mos nfet_lvt_w4_l1p5_nf3 nfet_01v8_lvt 4 1.5 3",
         "mos pfet_lvt_w2_l1_nf1 pfet_01v8_lvt 2 1 1",
+        "mos nfet_lvt_w4_l1_nf2 nfet_01v8_lvt 4 1 2",
+        "mos nfet_lvt_w4_l1p5_nf6 nfet_01v8_lvt 4 1.5 6",
         "tap ptap p",
         "tap ntap n",
     ])

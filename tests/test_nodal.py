@@ -2,9 +2,11 @@ import math
 
 import pytest
 
+from zarif_sizer import nodal
 from zarif_sizer.errors import SpecificationError
 from zarif_sizer.nodal import solve
-from zarif_sizer.synthesis import Sizing, Topology, Transconductor
+from zarif_sizer.prototype import butterworth
+from zarif_sizer.synthesis import Sizing, Topology, Transconductor, get_section
 
 GM_A = 300e-6
 GM_B = 100e-6
@@ -160,3 +162,24 @@ def test_bad_frequency_is_refused(s):
 def test_integrator_is_singular_at_dc():
     with pytest.raises(SpecificationError, match="^network: "):
         solve(VALID, 0.0)
+
+
+def test_noise_gains_of_the_lowpass_against_hand_calculation():
+    """OTA1's noise adds to vin, so it sees H; OTA2's reaches out as s C1 gm2 / D, a bandpass of peak 1 at f0."""
+    sizing = get_section("b").size(butterworth(1e6, "lowpass", 1.0), 10e-12, 10e-12)
+    gm1, gm2 = sizing.gm
+    c1, c2 = sizing.capacitance
+    for frequency in (1e3, 1e6, 1e7):
+        s = 2j * math.pi * frequency
+        denominator = s * s * c1 * c2 + s * c1 * gm2 + gm1 * gm2
+        one, two = nodal.noise_gains(sizing, s)
+        assert one == pytest.approx(gm1 * gm2 / denominator, rel=1e-9)
+        assert two == pytest.approx(s * c1 * gm2 / denominator, rel=1e-9)
+    assert abs(nodal.noise_gains(sizing, 2j * math.pi * 1e6)[1]) == pytest.approx(1.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("s", ["1j", None, float("nan")])
+def test_noise_gains_refuse_a_garbled_frequency(s):
+    sizing = get_section("b").size(butterworth(1e6, "lowpass", 1.0), 10e-12, 10e-12)
+    with pytest.raises(SpecificationError):
+        nodal.noise_gains(sizing, s)

@@ -10,9 +10,35 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "ota.sp"
-OPERATING_POINT = ROOT / "tests" / "cases" / "ota_gm1_operating_point.sp"
+SIZES = ROOT / "design" / "gmc_lpf.sizes.toml"
 NETLISTS = [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in ("ota_gm1", "ota_gm2")]
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
+BOLTZMANN = 1.380649e-23
+F0 = 1e6
+NFET = "msky130_fd_pr__nfet_01v8_lvt"
+PFET = "msky130_fd_pr__pfet_01v8_lvt"
+DEVICES = {"m1": NFET, "m2": NFET, "m3": PFET, "m4": PFET}
+
+
+def sizes():
+    return tomllib.loads(SIZES.read_text())
+
+
+def vcm_v(design):
+    return design["bias"]["vcm_v"]
+
+
+def check_bias(bench):
+    design = sizes()
+    text = bench.read_text()
+    parameters = re.search(r"^\.param vcm=([0-9.]+) ifinger=([0-9.]+)u$", text, re.M)
+    assert parameters, f"{bench.name} has no vcm and ifinger parameters"
+    assert float(parameters.group(1)) == pytest.approx(vcm_v(design))
+    assert float(parameters.group(2)) == pytest.approx(design["bias"]["finger_current_ua"])
+    bias = re.search(r"^xbias .* w=([0-9.]+) l=([0-9.]+) nf=1$", text, re.M)
+    assert bias, f"{bench.name} has no one-finger bias device"
+    tail = design["ota_gm1"]["tail"]
+    assert (float(bias.group(1)), float(bias.group(2))) == (tail["w_um"], tail["l_um"])
 
 
 def kit_library():
@@ -34,23 +60,116 @@ def figures(text):
     return found
 
 
-def simulate(deck, folder, corner="tt"):
+def simulate(deck, folder, corner="tt", temperature=27):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     for netlist in NETLISTS:
         if not netlist.is_file():
             pytest.fail(f"{netlist.relative_to(ROOT)} is missing; make netlists writes it")
     library = kit_library()
+    run = folder / deck.stem
+    run.mkdir()
     body = deck.read_text().split("\n", 1)[1]
-    lines = [f"* {deck.name} at {corner}", f".lib {library} {corner}", ".param vdd=1.2"]
+    lines = [f"* {deck.name} at {corner}", f".lib {library} {corner}", f".temp {temperature}", ".param vdd=1.2"]
     lines += [f".include {netlist}" for netlist in NETLISTS]
-    wrapper = folder / deck.name
+    wrapper = run / deck.name
     wrapper.write_text("\n".join(lines) + "\n" + body)
-    shutil.copy(library.parent.parent / "ngspice" / "spinit", folder / ".spiceinit")
-    done = subprocess.run(["ngspice", "-b", wrapper.name], cwd=folder, capture_output=True, text=True, timeout=300)
+    shutil.copy(library.parent.parent / "ngspice" / "spinit", run / ".spiceinit")
+    done = subprocess.run(["ngspice", "-b", wrapper.name], cwd=run, capture_output=True, text=True, timeout=300)
     if done.returncode != 0:
         pytest.fail(f"ngspice failed on {deck.name}: {done.stdout[-800:]}{done.stderr[-800:]}")
     return figures(done.stdout)
+
+
+def written(folder, name, text):
+    folder.mkdir(exist_ok=True)
+    deck = folder / name
+    deck.write_text(text)
+    return deck
+
+
+def require(found, names, deck):
+    for name in names:
+        assert name in found, f"the {deck} deck printed no {name}"
+
+
+def parameter(device, name):
+    return f"@m.x1.x{device}.{DEVICES[device]}[{name}]"
+
+
+def operating_point_deck(design):
+    tail = design["ota_gm1"]["tail"]
+    # cgg leaves out the overlaps, so they are added where the far terminal is not the mirror node itself
+    capacitance = " + ".join(parameter(device, name) for device, name in (
+        ("m3", "cgg"), ("m3", "cgso"), ("m3", "capbd"),
+        ("m4", "cgg"), ("m4", "cgso"), ("m4", "cgdo"),
+        ("m1", "cgdo"), ("m1", "capbd")))
+    return f"""* ota_gm1 operating point at the bias of the ota bench
+.param vcm={vcm_v(design)} ifinger={design["bias"]["finger_current_ua"]}u
+vdd vdd 0 {{vdd}}
+vref cm 0 {{vcm}}
+ibias vdd vbn {{ifinger}}
+xbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8_lvt w={tail["w_um"]} l={tail["l_um"]} nf=1
+x1 cm cm out vbn vdd 0 ota_gm1
+vout out cm 0
+.control
+set num_threads=1
+op
+let pair_id = {parameter("m1", "id")}
+let pair_gm_over_id = {parameter("m1", "gm")} / pair_id
+let pair_gds = {parameter("m1", "gds")}
+let output_gds = {parameter("m2", "gds")} + {parameter("m4", "gds")}
+let diode_gm = {parameter("m3", "gm")}
+let diode_gds = {parameter("m3", "gds")}
+let output_gm = {parameter("m4", "gm")}
+let mirror_capacitance = {capacitance}
+let pair_cdg = abs({parameter("m1", "cdg")})
+let tail_v = v(x1.tail)
+let mirror_v = v(x1.mirror)
+print pair_id pair_gm_over_id pair_gds output_gds diode_gm diode_gds output_gm mirror_capacitance pair_cdg tail_v mirror_v
+.endc
+.end
+"""
+
+
+def device_noise_deck(design, point):
+    vcm = vcm_v(design)
+    # drain, gate, source and body of each device as they sit in ota_gm1
+    terminals = {"m1": ("mirror", "cm", "tail", "0"), "m2": ("cm", "cm", "tail", "0"),
+                 "m3": ("mirror", "mirror", "vdd", "vdd"), "m4": ("cm", "mirror", "vdd", "vdd")}
+    parts = {"m1": "pair", "m2": "pair", "m3": "mirror", "m4": "mirror"}
+    lines = ["* drain current noise of the four signal devices of ota_gm1, each alone at its operating point",
+             "vdd vdd 0 {vdd}", f"vcm cm 0 dc {vcm} ac 1",
+             f"vtail tail 0 {point['tail_v']}", f"vmirror mirror 0 {point['mirror_v']}"]
+    for device, (drain, gate, source, body) in terminals.items():
+        part = design["ota_gm1"][parts[device]]
+        lines += [f"v{device} {drain} d{device} 0",
+                  f"x{device} d{device} {gate} {source} {body} sky130_fd_pr__{part['model']} "
+                  f"w={part['w_um'] * part['fingers']:g} l={part['l_um']:g} nf={part['fingers']}",
+                  f"h{device} n{device} 0 v{device} 1"]
+    lines += [".control", "set num_threads=1"]
+    for device in terminals:
+        lines += [f"noise v(n{device}) vcm dec 1 1k 1meg", "setplot previous",
+                  f"let {device}_1mhz = onoise_spectrum[3]", f"print {device}_1mhz"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+@pytest.fixture(scope="module")
+def bench(tmp_path_factory):
+    found = simulate(BENCH, tmp_path_factory.mktemp("ota"))
+    require(found, ("gm1_us", "gm2_us", "gm_ratio", "gain1_db", "gain2_db", "excess_phase1_deg", "excess_phase2_deg",
+                    "noise1_1khz_nv", "noise1_1mhz_nv", "noise2_1khz_nv", "noise2_1mhz_nv"), "ota")
+    return found
+
+
+@pytest.fixture(scope="module")
+def point(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("operating_point")
+    found = simulate(written(folder / "decks", "ota_gm1_operating_point.sp", operating_point_deck(sizes())), folder)
+    require(found, ("pair_id", "pair_gm_over_id", "pair_gds", "output_gds", "diode_gm", "diode_gds", "output_gm",
+                    "mirror_capacitance", "pair_cdg", "tail_v", "mirror_v"), "operating point")
+    return found
 
 
 def test_figure_parser_reads_printed_values():
@@ -63,26 +182,10 @@ def test_figure_parser_leaves_garbled_lines_out():
 
 
 def test_bench_bias_follows_the_sizes():
-    sizes = tomllib.loads((ROOT / "design" / "gmc_lpf.sizes.toml").read_text())
-    text = BENCH.read_text()
-    current = re.search(r"ifinger=([0-9.]+)u", text)
-    assert current, "the bench has no ifinger parameter"
-    assert float(current.group(1)) == pytest.approx(sizes["bias"]["finger_current_ua"])
-    bias = re.search(r"^xbias .* w=([0-9.]+) l=([0-9.]+) nf=1$", text, re.M)
-    assert bias, "the bench has no one-finger bias device"
-    tail = sizes["ota_gm1"]["tail"]
-    assert (float(bias.group(1)), float(bias.group(2))) == (tail["w_um"], tail["l_um"])
-    assert OPERATING_POINT.read_text().count("ifinger=" + current.group(1) + "u") == 1
+    check_bias(BENCH)
 
 
-def test_bench_gm_and_gain_against_hand_calculation(tmp_path):
-    bench = simulate(BENCH, tmp_path)
-    for name in ("gm1_us", "gm2_us", "gm_ratio", "gain1_db", "gain2_db"):
-        assert name in bench, f"the ota bench printed no {name}"
-    point = simulate(OPERATING_POINT, tmp_path)
-    for name in ("pair_id", "pair_gm_over_id", "output_gds"):
-        assert name in point, f"the operating point deck printed no {name}"
-
+def test_bench_gm_and_gain_against_hand_calculation(bench, point):
     # gm of a five-transistor OTA is that of one input device, gm = (gm/Id) Id
     hand_gm_us = point["pair_gm_over_id"] * point["pair_id"] * 1e6
     assert bench["gm1_us"] == pytest.approx(hand_gm_us, rel=0.05)
@@ -92,3 +195,44 @@ def test_bench_gm_and_gain_against_hand_calculation(tmp_path):
     # DC gain gm / (gds2 + gds4), in dB
     hand_gain_db = 20 * math.log10(hand_gm_us * 1e-6 / point["output_gds"])
     assert bench["gain1_db"] == pytest.approx(hand_gain_db, abs=1.0)
+
+
+def test_excess_phase_against_hand_calculation(bench, point):
+    """The mirror doublet with p = gm3 / C at the mirror node, and the transit time cdg / gm of the input pair,
+    whose drain charge follows the gate late; both delay the output current by about as much at f0."""
+    pole = (point["diode_gm"] + point["diode_gds"] + point["pair_gds"]) / (2 * math.pi * point["mirror_capacitance"])
+    doublet = math.degrees(math.atan(F0 / (2 * pole)) - math.atan(F0 / pole))
+    gm = point["pair_gm_over_id"] * point["pair_id"]
+    transit = -math.degrees(2 * math.pi * F0 * point["pair_cdg"] / gm)
+    # 20 % leaves room for the terms left out and still fails a factor of 2 or a dropped term
+    assert bench["excess_phase1_deg"] == pytest.approx(doublet + transit, rel=0.2)
+    assert abs(transit) > 0.3 * abs(doublet + transit)
+
+
+def test_excess_phase_is_the_same_in_both_otas(bench):
+    # OTA2 is OTA1 with twice the fingers at the same current density
+    assert bench["excess_phase2_deg"] == pytest.approx(bench["excess_phase1_deg"], rel=0.02)
+
+
+def test_noise_against_single_device_runs(bench, point, tmp_path):
+    design = sizes()
+    deck = written(tmp_path / "decks", "ota_gm1_device_noise.sp", device_noise_deck(design, point))
+    devices = simulate(deck, tmp_path)
+    require(devices, [f"{device}_1mhz" for device in DEVICES], "device noise")
+
+    # M1 and M3 reach the output through the mirror and M2 and M4 directly, while the tail noise is common mode
+    mirrored = (point["output_gm"] / (point["diode_gm"] + point["diode_gds"] + point["pair_gds"])) ** 2
+    output = mirrored * (devices["m1_1mhz"] ** 2 + devices["m3_1mhz"] ** 2) + devices["m2_1mhz"] ** 2 \
+        + devices["m4_1mhz"] ** 2
+    hand_nv = math.sqrt(output) / (bench["gm1_us"] * 1e-6) * 1e9
+    # 15 % on the density fails a factor of 2 in the noise power (41 % on the density) as well as one in the density
+    assert bench["noise1_1mhz_nv"] == pytest.approx(hand_nv, rel=0.15)
+
+    # M1 alone sits near 4kT gamma gm with gamma of order one, and a unit slip in the device runs would miss by decades
+    thermal = 4 * BOLTZMANN * (273.15 + 27) * point["pair_gm_over_id"] * point["pair_id"]
+    assert 0.3 < devices["m1_1mhz"] ** 2 / thermal < 3.0
+
+    # OTA2 works as two OTA1s in parallel, with twice the noise power and twice the gm
+    assert bench["noise2_1mhz_nv"] == pytest.approx(bench["noise1_1mhz_nv"] / math.sqrt(2), rel=0.02)
+    assert bench["noise2_1khz_nv"] == pytest.approx(bench["noise1_1khz_nv"] / math.sqrt(2), rel=0.02)
+    assert bench["noise1_1khz_nv"] > bench["noise1_1mhz_nv"]

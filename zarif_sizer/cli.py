@@ -3,61 +3,104 @@ import math
 import sys
 from pathlib import Path
 
-from . import emit
-from .amplitude import check_band, max_input_amplitude, peak_magnitude
+from . import emit, transconductor
+from .amplitude import check_band, check_test_signal, max_input_amplitude, node_windows, peak_magnitude, window_bound
 from .errors import SpecificationError, require_positive
 from .prototype import APPROXIMATIONS, COEFFICIENTS, KINDS, Biquad, design
 from .spec import read_specification
 from .synthesis import SECTIONS, get_section
 
-# the committed gm targets of the cells may differ from the synthesis by rounding alone
-GM_TOLERANCE = 0.005
-
-
-def size(specification_path, sizes_path, out_dir):
+def size(specification_path, out_dir):
+    """Size the section and its transconductors from the device tables; write the sizes, the predicted figures and
+    the report into out_dir, or stop with an error and write nothing."""
     spec = read_specification(specification_path)
     section = get_section(spec.section)
-    sizes = emit.read_sizes(sizes_path)
     if section.ota_count != len(emit.OTA_CELLS):
         raise SpecificationError(
-            "section", f"section ({section.name}) has {section.ota_count} OTAs, and {sizes_path} sizes {len(emit.OTA_CELLS)}"
-        )
+            "section", f"section ({section.name}) has {section.ota_count} OTAs, and the tool draws the "
+                       f"{len(emit.OTA_CELLS)} cells {', '.join(emit.OTA_CELLS)}")
     biquad = spec.biquad
     sizing = section.size(biquad, spec.c1_f, spec.c2_f)
     network = section.network(sizing)
+    design = transconductor.design(sizing.gm, biquad.f0, sizing, spec.vdd_v)
+    budget = transconductor.Budget()
+    nominal = transconductor.NOMINAL
 
     lines = [
         f"{spec.name}: section ({section.name}) of Table 8.1, {section.kind}, {spec.prototype}",
-        f"f0 = {biquad.f0 / 1e6:.4g} MHz, Q = {biquad.q:.4f}",
+        f"f0 = {biquad.f0 / 1e6:.4g} MHz, Q = {biquad.q:.4f}, VCM = {design.vcm_v:.3f} V, "
+        f"tail finger current {design.finger_current_ua:.4g} uA",
         "",
-        "| OTA | cell | C (pF) | gm (uS) | committed gm (uS) | tail (uA) |",
-        "|---|---|---|---|---|---|",
+        "| OTA | cell | C (pF) | gm (uS) | tail at tt, 27 C (uA) |",
+        "|---|---|---|---|---|",
     ]
-    tails = []
-    for index, cell in enumerate(emit.OTA_CELLS):
-        gm_us = sizing.gm[index] * 1e6
-        target = sizes.gm_us[cell]
-        if not math.isclose(gm_us, target, rel_tol=GM_TOLERANCE):
-            raise SpecificationError(f"{cell}.gm_us", f"is {target:g} in {sizes_path}, the synthesis gives {gm_us:.4g}")
-        tail_ua = sizes.finger_current_ua * sizes.cells[cell]["tail"].fingers
-        tails.append(tail_ua * 1e-6)
-        lines.append(f"| {index + 1} | {cell} | {sizing.capacitance[index] * 1e12:g} | {gm_us:.4g} | {target:g} | {tail_ua:.3g} |")
+    tails, windows = [], []
+    for index, cell in enumerate(design.cells):
+        figures = design.figures[cell.name, *nominal]
+        tails.append(figures.tail_current_ua * 1e-6)
+        corners = [design.figures[cell.name, *where] for where in budget.window_corners]
+        windows.append((max(item.window_low_v for item in corners), min(item.window_high_v for item in corners)))
+        lines.append(f"| {index + 1} | {cell.name} | {sizing.capacitance[index] * 1e12:g} | {cell.gm_us:.4g} "
+                     f"| {figures.tail_current_ua:.3g} |")
+    lines += ["", "| cell | device | model | finger W (um) | L (um) | fingers |", "|---|---|---|---|---|---|"]
+    for cell in design.cells:
+        for name in emit.OTA_PARTS:
+            part = cell.parts[name]
+            lines.append(f"| {cell.name} | {name} | {part.model} | {part.w_um:g} | {part.l_um:g} | {part.fingers} |")
+    lines += ["", "Predicted figures at VCM, with the tail mirrored from one finger:", "",
+              "| cell | corner | gm (uS) | DC gain (dB) | mirror pole (MHz) | pair gm/Id | mirror Vsg (V) "
+              "| window (V) |",
+              "|---|---|---|---|---|---|---|---|"]
+    for cell in design.cells:
+        for corner in transconductor.CORNERS:
+            for temperature in transconductor.TEMPERATURES_C:
+                item = design.figures[cell.name, corner, temperature]
+                lines.append(f"| {cell.name} | {corner}, {temperature:g} C | {item.gm_us:.4g} | {item.gain_db:.3g} "
+                             f"| {item.mirror_pole_mhz:.3g} | {item.pair_gm_over_id:.3g} | {item.mirror_vsg_v:.3f} "
+                             f"| {item.window_low_v:.3f} to {item.window_high_v:.3f} |")
+    worst = transconductor.greatest(design.thermal_noise_uvrms)
+    flicker = transconductor.greatest(design.flicker_noise_uvrms)
+    lines += ["", f"Output noise from 1 kHz to 1 MHz: thermal {design.thermal_noise_uvrms[worst]:.3g} uVrms at "
+              f"{worst[0]}, {worst[1]:g} C, flicker {design.flicker_noise_uvrms[flicker]:.3g} uVrms at "
+              f"{flicker[0]}, {flicker[1]:g} C."]
 
-    lines += ["", "Tail-current terms of equation 8.15 (Is = tail current):", "",
+    lines += ["", "Tail-current terms of equation 8.15 (Is = tail current at tt, 27 C):", "",
               "| band | term | max | at (Hz) | bound (mV peak) |", "|---|---|---|---|---|"]
     for label, band in (("passband", spec.passband_hz), ("to the test tone", (0.0, spec.test_hz))):
         for index, function in enumerate(network.currents, start=1):
             peak = peak_magnitude(function, band, f"Y{index}")
             lines.append(f"| {label} | Is{index}/\\|Y{index}\\|max | {peak.value * 1e6:.4g} uA/V | {peak.frequency:.4g} "
                          f"| {tails[index - 1] / peak.value * 1e3:.4g} |")
-    lines += ["", "The voltage terms and the window bound need the common-mode window of each OTA,",
-              "which comes from the device tables; they are not computed yet."]
+    room = node_windows(network.drives, windows)
+    lines += ["", "Window terms (each node's window is the overlap of the windows of the OTAs it drives, "
+              "at the window corners):", "", "| band | term | room (mV) | bound (mV peak) |", "|---|---|---|---|"]
+    bounds = {}
+    for label, band in (("passband", spec.passband_hz), ("to the test tone", (0.0, spec.test_hz))):
+        bounds[label] = window_bound(network.inputs, vcm=design.vcm_v, windows=room, band=band)
+        for term in bounds[label].terms:
+            lines.append(f"| {label} | {_escaped(term.name)} | {term.limit * 1e3:.4g} | {term.value * 1e3:.4g} |")
+    rooms = [min(design.vcm_v - low, high - design.vcm_v) for low, high in windows]
+    tone = max_input_amplitude(network.voltages, network.currents, band=(0.0, spec.test_hz), voltage_limit=rooms,
+                               current_limit=tails, ota_count=section.ota_count)
+    signal = check_test_signal(tone, bounds["to the test tone"], amplitude=spec.test_peak_v, margin=spec.margin)
+    if not signal.passed:
+        raise SpecificationError(
+            "amplitude", f"the {spec.test_peak_v * 1e3:g} mV test signal at {spec.test_hz / 1e3:g} kHz fails the "
+                         f"{' and the '.join(signal.failed)} bound: window {signal.window.value * 1e3:.4g} mV, "
+                         f"tail current {signal.current.value * 1e3:.4g} mV against {spec.margin:g} times the signal")
+    lines += ["", f"The {spec.test_peak_v * 1e3:g} mV test signal at {spec.test_hz / 1e3:g} kHz lies inside the window bound "
+              f"({signal.window.value * 1e3:.4g} mV) and {spec.margin:g} times inside the tail-current bound "
+              f"({signal.current.value * 1e3:.4g} mV)."]
 
-    text = "\n".join(lines) + "\n"
     out = Path(out_dir)
     out.mkdir(parents=True, exist_ok=True)
-    (out / f"{spec.name}.md").write_text(text)
-    return text
+    written = {f"{spec.name}.sizes.toml": emit.sizes_text(design, specification_path),
+               f"{spec.name}.predicted.toml": emit.predicted_text(design, specification_path, transconductor.CORNERS,
+                                                                  transconductor.TEMPERATURES_C),
+               f"{spec.name}.md": "\n".join(lines) + "\n"}
+    for name, text in written.items():
+        (out / name).write_text(text)
+    return written[f"{spec.name}.md"]
 
 
 def _escaped(text):
@@ -161,7 +204,6 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     sizing = commands.add_parser("size", help="size a filter specification")
     sizing.add_argument("specification")
-    sizing.add_argument("--sizes", default="design/gmc_lpf.sizes.toml")
     sizing.add_argument("--out", default="build/sized")
     emitting = commands.add_parser("emit", help="write the schematics from the sizes")
     emitting.add_argument("sizes")
@@ -186,7 +228,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         if args.command == "size":
-            print(size(args.specification, args.sizes, args.out), end="")
+            print(size(args.specification, args.out), end="")
         elif args.command == "synth":
             section = get_section(args.section)
             kind = section.kind

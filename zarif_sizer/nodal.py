@@ -32,12 +32,7 @@ def _nodes(topology: Topology) -> list[str]:
     return nodes
 
 
-def solve(sizing: Sizing, s) -> Solution:
-    """Solve the ideal OTA-C network of `sizing` at the complex frequency s (rad/s).
-
-    Each OTA is a voltage-controlled current source with no output
-    conductance, each capacitor is grounded, and vin is 1 V.
-    """
+def _checked(sizing, s):
     if not isinstance(sizing, Sizing):
         raise SpecificationError("sizing", f"expected a Sizing, got {type(sizing).__name__}")
     topology = sizing.topology
@@ -54,9 +49,12 @@ def solve(sizing: Sizing, s) -> Solution:
     except (TypeError, ValueError):
         raise SpecificationError("s", f"expected a complex frequency, got {s!r}") from None
     require_finite("s", abs(s))
+    return gm, capacitance, s
+
+
+def _equations(topology, gm, capacitance, s, known):
     nodes = _nodes(topology)
     index = {node: row for row, node in enumerate(nodes)}
-    known = {INPUT: 1.0, GROUND: 0.0}
 
     # admittance matrix, currents into each node
     admittance = np.zeros((len(nodes), len(nodes)), dtype=complex)
@@ -72,7 +70,36 @@ def solve(sizing: Sizing, s) -> Solution:
                 admittance[row, index[node]] -= sign * value
     if np.linalg.matrix_rank(admittance) < len(nodes):
         raise SpecificationError("network", f"the nodal equations are singular at s = {s:g}")
+    return nodes, index, admittance, source
+
+
+def solve(sizing: Sizing, s) -> Solution:
+    """Solve the ideal OTA-C network of `sizing` at the complex frequency s (rad/s).
+
+    Each OTA is a voltage-controlled current source with no output
+    conductance, each capacitor is grounded, and vin is 1 V.
+    """
+    gm, capacitance, s = _checked(sizing, s)
+    topology = sizing.topology
+    known = {INPUT: 1.0, GROUND: 0.0}
+    nodes, _, admittance, source = _equations(topology, gm, capacitance, s, known)
     solution = np.linalg.solve(admittance, source)
     voltages = dict(known, **{node: complex(value) for node, value in zip(nodes, solution)})
     currents = tuple(value * (voltages[ota.plus] - voltages[ota.minus]) for value, ota in zip(gm, topology.otas))
     return Solution(s=s, voltages=voltages, currents=currents)
+
+
+def noise_gains(sizing: Sizing, s) -> tuple[complex, ...]:
+    """Output voltage per volt of input-referred noise of each OTA, OTA k at index k - 1, with vin at ground.
+
+    The noise of OTA k enters as gm_k times its noise voltage added to its output current.
+    """
+    gm, capacitance, s = _checked(sizing, s)
+    topology = sizing.topology
+    nodes, index, admittance, _ = _equations(topology, gm, capacitance, s, {INPUT: 0.0, GROUND: 0.0})
+    gains = []
+    for value, ota in zip(gm, topology.otas):
+        source = np.zeros(len(nodes), dtype=complex)
+        source[index[ota.output]] = value
+        gains.append(complex(np.linalg.solve(admittance, source)[index[topology.output]]))
+    return tuple(gains)

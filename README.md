@@ -8,19 +8,20 @@ On a fresh machine these two commands do all set-up.
 
 | command | what it does |
 |---|---|
-| `make` | makes the virtual environment `.venv`, installs the package and runs the main job on the default specification `specs/gmc_lpf.toml`, writing `build/sized/gmc_lpf.md` |
+| `make` | makes the virtual environment `.venv`, installs the package and runs the main job on the default specification `specs/gmc_lpf.toml`: it sizes the section and both transconductors from the device tables and writes the sizes, the predicted figures and the report `gmc_lpf.md` into `build/sized/` |
 | `make test` | makes the environment and the schematic netlists, then runs the tests with pytest |
 
 Further targets build the views and judge them.
 
 | target | output |
 |---|---|
+| `make sizes` | runs the main job and copies its sizes and predicted figures into `design/`, where the schematics and the layout are made from |
+| `make tables` | characterises the kit's devices with ngspice into the device tables in `zarif_sizer/tables/` (about 20 s on 8 cores) |
 | `make schematics` | rewrites the committed schematics in `schematics/` from `design/gmc_lpf.sizes.toml` |
 | `make netlists` | SPICE netlists of the schematics in `build/netlist/`, written by xschem |
 | `make layout` | device cells from Magic's generators (`layout/devices.tcl`) and the placed and wired cells from `layout/place.py`, in `build/gds/` |
-| `make views` | all of the above that sign-off reads |
+| `make views` | the schematics, netlists, layouts and device tables made again apart, which sign-off reads and compares |
 | `make signoff` | `signoff run signoff/gmc_lpf.toml` on the views just built |
-| `make sweep` | the operating-point sweep `design/sweep_ota.sp` that gave the first OTA sizes, at tt, ss and ff |
 
 The command `zarif-sizer synth` sizes any section of Table 8.1, or the general structure of equation 8.12, for a target given by f0 and Q, by a named prototype or by its coefficients, and prints the gm of every OTA and the maximum input amplitude of equation 8.15. For example, `.venv/bin/zarif-sizer synth c --f0 1e6 --q 5 --c1 10 --c2 10 --vs 0.1 --is 4` sizes a 1 MHz bandpass with Q = 5. The networks and their derivation are in `doc/method.md`.
 
@@ -32,12 +33,12 @@ The flow needs ngspice, xschem, Magic, KLayout's Python module and the sky130A p
 
 | folder | contents |
 |---|---|
-| `zarif_sizer/` | the package: prototypes, synthesis, nodal analysis, the amplitude bound, the specification reader, the schematic writer and the command line |
+| `zarif_sizer/` | the package: prototypes, synthesis, nodal analysis, the amplitude bound, the specification reader, the device tables and their generator, the transconductor sizing, the schematic writer and the command line |
 | `specs/` | filter specifications |
-| `design/` | the committed sizes and the sweep that made them |
+| `design/` | the committed sizes and predicted figures, both written by the main job |
 | `schematics/` | xschem schematics, generated from the sizes |
 | `layout/` | the device generator script and the placement |
 | `benches/` | ngspice decks that sign-off runs |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the synthesis method, the design review table and the transconductor notes |
+| `doc/` | the synthesis method, the device tables, the transconductor notes and the design review table |
 | `tests/` | unit tests, their cases and the planted faults |
