@@ -31,7 +31,7 @@ The plan of ``gmc_lpf`` was reviewed once before any design work. The review wor
      - The -90 degree trim leaves every Q error in f-3dB, and excess phase in each integrator with a low mirror doublet reaches 1.13 MHz at nominal R and C.
      - misses a row
      - The prediction models finite gain, the mirror doublet, node parasitics and the load, and pre-distorts C1/C2. The mirror pole stays at 30 f0 or more.
-     - The tool sizes the mirror pole to 45 MHz or more at every corner, counting the mirror node's wiring from the extracted cells. The ``ota`` bench reads the excess phase of gm at 1 MHz after extraction, -0.99 to -1.21 degrees, about twice the doublet's, because the input pair's transit time adds as much again (``doc/ota.md``). Not built yet: the prediction of Q with both terms and its test against a one-pole hand calculation, the compare step and the ``ac`` rows.
+     - The tool sizes the mirror pole to 45 MHz or more at every corner, counting the mirror node's wiring from the extracted cells. The input pair's transit time adds about as much excess phase again, and the tool predicts both: -0.86 to -1.04 degrees at 1 MHz, against -0.95 to -1.21 degrees from the ``ota`` bench after extraction (``doc/ota.md``). Not built yet: the prediction of Q with both terms and its test against a one-pole hand calculation, the compare step and the ``ac`` rows.
    * - R5
      - With OTA2 drawn as two copies of one unit there were no separate widths for the gm1/gm2 swap fault to exchange, and swapping the pairs alone could pass.
      - blocks the named fault

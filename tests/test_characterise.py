@@ -119,10 +119,11 @@ def test_garbled_iv_raises(small_grid, edit):
 
 def test_saturation_case_parses(small_grid):
     table = characterise.parse_saturation(SATURATION_CASE.read_text(), "case")
-    assert table.shape == (5, 2, 3)
-    cgg, cdrain, noise_10hz, noise_1khz, noise_100mhz = table
+    assert table.shape == (6, 2, 3)
+    cgg, cdrain, cdg, noise_10hz, noise_1khz, noise_100mhz = table
     assert cgg[1, 1] == pytest.approx(3.65133e-14)
     assert cdrain[0, 2] == pytest.approx(1.54183e-15)
+    assert cdg[1, 1] == pytest.approx(1.14148e-14)
     assert noise_1khz[1, 1] == pytest.approx(9.30824e-13 ** 2)
     assert np.all(noise_10hz > noise_1khz) and np.all(noise_1khz > noise_100mhz)
 
@@ -180,7 +181,8 @@ def test_pfet_job_reproduces_committed_tables(small_grid, kit, tmp_path):
         values = model.saturation("tt", 27.0, length, iv[0, row, 0, 1])
         np.testing.assert_allclose(values.cgg, saturation[0, row], rtol=STORED_TOLERANCE)
         np.testing.assert_allclose(values.cdrain, saturation[1, row], rtol=STORED_TOLERANCE)
-        np.testing.assert_allclose(values.thermal, saturation[4, row], rtol=STORED_TOLERANCE)
+        np.testing.assert_allclose(values.cdg, saturation[2, row], rtol=STORED_TOLERANCE)
+        np.testing.assert_allclose(values.thermal, saturation[5, row], rtol=STORED_TOLERANCE)
 
 
 def test_passive_job_reproduces_committed_table(kit, tmp_path):

@@ -287,3 +287,13 @@ def test_thermal_noise_against_the_design_review_figure(designed):
     assert review == pytest.approx(49.7, abs=0.1)
     worst = designed.thermal_noise_uvrms[transconductor.greatest(designed.thermal_noise_uvrms)]
     assert 0.6 * review < worst <= review
+
+
+@pytest.mark.parametrize("frequency, pole, transit, expected", [
+    (1e6, math.inf, 0.0, 0.0),
+    (1e6, math.inf, 1e-9, -0.36),
+    (1e6, 1e6, 0.0, math.degrees(math.atan(0.5) - math.atan(1.0))),
+    (1e6, 50e6, 1e-9, math.degrees(math.atan(0.01) - math.atan(0.02)) - 0.36),
+])
+def test_excess_phase_of_doublet_and_transit(frequency, pole, transit, expected):
+    assert transconductor.excess_phase(frequency, pole, transit) == pytest.approx(expected, abs=1e-9)

@@ -15,7 +15,7 @@ DEVICE_FILE = "devices.npz.xz"
 PASSIVE_FILE = "passives.toml"
 MODELS = ("nfet_01v8_lvt", "pfet_01v8_lvt")
 IV_QUANTITIES = ("id", "gm", "gds")
-SATURATION_QUANTITIES = ("cgg", "cdrain", "noise_10hz", "noise_1khz", "noise_100mhz")
+SATURATION_QUANTITIES = ("cgg", "cdrain", "cdg", "noise_10hz", "noise_1khz", "noise_100mhz")
 NOISE_HZ = (10.0, 1e3, 1e8)
 SHARED = ("corners", "temperatures_c", "lengths_um", "vgs_v", "vds_v", "saturation_vds_v", "noise_hz")
 BOLTZMANN = 1.380649e-23
@@ -37,10 +37,12 @@ class Point:
 
 @dataclass(frozen=True)
 class Saturation:
-    """Capacitance and drain noise of one finger in saturation, at a current."""
+    """Capacitance and drain noise of one finger in saturation, at a current. cdg is the magnitude of the drain
+    charge's derivative with respect to the gate voltage, so that cdg / gm is the channel's transit time."""
 
     cgg: np.ndarray
     cdrain: np.ndarray
+    cdg: np.ndarray
     thermal: np.ndarray
     flicker_1khz: np.ndarray
     flicker_slope: np.ndarray
@@ -155,7 +157,7 @@ class Model:
         flicker_10hz = np.maximum(values["noise_10hz"] - thermal, 0.0)
         with np.errstate(divide="ignore", invalid="ignore"):
             slope = np.where(flicker_1khz > 0, np.log10(flicker_10hz / flicker_1khz) / 2.0, 1.0)
-        return Saturation(cgg=values["cgg"], cdrain=values["cdrain"], thermal=thermal,
+        return Saturation(cgg=values["cgg"], cdrain=values["cdrain"], cdg=values["cdg"], thermal=thermal,
                           flicker_1khz=flicker_1khz, flicker_slope=slope)
 
     def gate_voltage(self, corner, temperature_c, length_um, current, vds=None, vsb=0.0):

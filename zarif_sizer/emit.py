@@ -173,7 +173,7 @@ def sizes_text(design, specification):
 
 
 PREDICTED_FIGURES = (
-    ("gm_us", 4), ("gain_db", 4), ("mirror_pole_mhz", 4), ("doublet_phase_deg", 3), ("pair_gm_over_id", 4),
+    ("gm_us", 4), ("gain_db", 4), ("mirror_pole_mhz", 4), ("transit_ns", 3), ("excess_phase_deg", 3), ("pair_gm_over_id", 4),
     ("mirror_vsg_v", 3), ("tail_vds_v", 3), ("tail_current_ua", 4), ("noise_1khz_nv", 4), ("noise_1mhz_nv", 4),
     ("window_low_v", 3), ("window_high_v", 3))
 

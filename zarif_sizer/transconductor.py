@@ -59,7 +59,8 @@ class Figures:
     gm_us: float
     gain_db: float
     mirror_pole_mhz: float
-    doublet_phase_deg: float
+    transit_ns: float
+    excess_phase_deg: float
     pair_gm_over_id: float
     mirror_vsg_v: float
     tail_vds_v: float
@@ -142,6 +143,7 @@ class Operating:
     gm: np.ndarray
     gain: np.ndarray
     pole_hz: np.ndarray
+    transit_s: np.ndarray
     noise: InputNoise
     pair_gm_over_id: np.ndarray
 
@@ -232,6 +234,8 @@ def operate(tables, parts, finger_current, corner, temperature, vcm, vdd):
     capacitance = (mirror.fingers * (2 * mirror_noise.cgg + mirror_noise.cdrain + MIRROR_WIRING_F)
                    + pair.fingers * pair_noise.cdrain)
     pole_hz = (g3 + gds3 + gdsa) / (2 * math.pi * capacitance)
+    # in weak inversion the pair's drain charge follows its gate late, which delays the output current by cdg / gm
+    transit_s = pair_noise.cdg / first.gm
 
     # M1 and M3 reach the output through the mirror, M2 and M4 directly; the tail is common mode
     mirrored = (g4 / (g3 + gds3 + gdsa)) ** 2
@@ -240,7 +244,7 @@ def operate(tables, parts, finger_current, corner, temperature, vcm, vdd):
                        flicker=((weight * pair.fingers * pair_noise.flicker_1khz, pair_noise.flicker_slope),
                                 (weight * mirror.fingers * mirror_noise.flicker_1khz, mirror_noise.flicker_slope)))
     return Operating(vcm=vcm, valid=valid, tail=source, mirror=node, currents=(needed, output_side, tail_current),
-                     gm=np.where(valid, gm, 0.0), gain=gain, pole_hz=pole_hz, noise=noise,
+                     gm=np.where(valid, gm, 0.0), gain=gain, pole_hz=pole_hz, transit_s=transit_s, noise=noise,
                      pair_gm_over_id=first.gm / np.maximum(needed / pair.fingers, 1e-30))
 
 
@@ -554,7 +558,8 @@ def predict(tables, cells, current, vcm, vdd, f0_hz, sizing, budget):
                     gm_us=float(point.gm[0] * 1e6),
                     gain_db=float(20 * np.log10(point.gain[0])),
                     mirror_pole_mhz=float(point.pole_hz[0] / 1e6),
-                    doublet_phase_deg=doublet_phase(f0_hz, float(point.pole_hz[0])),
+                    transit_ns=float(point.transit_s[0] * 1e9),
+                    excess_phase_deg=excess_phase(f0_hz, float(point.pole_hz[0]), float(point.transit_s[0])),
                     pair_gm_over_id=float(point.pair_gm_over_id[0]),
                     mirror_vsg_v=float(vdd - point.mirror[0]),
                     tail_vds_v=float(point.tail[0]),
@@ -587,9 +592,10 @@ def predict(tables, cells, current, vcm, vdd, f0_hz, sizing, budget):
                   thermal_noise_uvrms=thermal, flicker_noise_uvrms=flicker, excess_factors=excess)
 
 
-def doublet_phase(frequency, pole):
-    """Phase in degrees of the mirror doublet (1 + s/2p)/(1 + s/p) at a frequency."""
-    return math.degrees(math.atan(frequency / (2 * pole)) - math.atan(frequency / pole))
+def excess_phase(frequency, pole, transit):
+    """Phase of gm in degrees at a frequency: the mirror doublet (1 + s/2p)/(1 + s/p) and the delay of the pair."""
+    return math.degrees(math.atan(frequency / (2 * pole)) - math.atan(frequency / pole)
+                        - 2 * math.pi * frequency * transit)
 
 
 def _integral(frequency, density):

@@ -16,7 +16,7 @@ Each transistor table holds one finger (nf = 1) of a fixed width. The tool sizes
 | Vds | 0.025, 0.05, 0.075, 0.1, 0.15, 0.2, 0.3, 0.4, 0.6, 0.9 and 1.2 V |
 | Vsb | 0, 0.3, 0.6 and 0.9 V for the nfet; 0 V for the pfet, whose body is on its source in every cell |
 
-The pfet is driven with negative voltages and stored in magnitudes, so both models read alike. Over the whole grid the table holds the drain current, gm and gds. At |Vds| = 0.4 V with the body on the source it also holds the gate capacitance cgg, the drain capacitance (junction plus gate-drain overlap) and the drain current noise density at 10 Hz, 1 kHz and 100 MHz. The noise comes from an ngspice `noise` run in which the drain current flows through a zero-volt source that a 1 ohm current-controlled source reads. The white part is the 100 MHz value. At 1 GHz the noise of the body resistors, coupled through the junction capacitance, shows above the channel noise of a finger below about 10 nA, so 1 GHz is not used. The flicker part at 1 kHz is the 1 kHz value less the white part, and its slope comes from the 10 Hz value.
+The pfet is driven with negative voltages and stored in magnitudes, so both models read alike. Over the whole grid the table holds the drain current, gm and gds. At |Vds| = 0.4 V with the body on the source it also holds the gate capacitance cgg, the drain capacitance (junction plus gate-drain overlap), the magnitude of the drain charge's derivative with respect to the gate voltage, cdg, and the drain current noise density at 10 Hz, 1 kHz and 100 MHz. cdg over gm is the channel's transit time, which delays the drain current behind the gate. The noise comes from an ngspice `noise` run in which the drain current flows through a zero-volt source that a 1 ohm current-controlled source reads. The white part is the 100 MHz value. At 1 GHz the noise of the body resistors, coupled through the junction capacitance, shows above the channel noise of a finger below about 10 nA, so 1 GHz is not used. The flicker part at 1 kHz is the 1 kHz value less the white part, and its slope comes from the 10 Hz value.
 
 `Model.point` reads the current, gm and gds at any (Vgs, Vds, Vsb) inside the grid by trilinear interpolation of their logarithms, which is exact in weak inversion. `Model.saturation` reads the capacitances and noise against the logarithm of the current per finger, so that a device with its source above the body finds the value of its own current density. A query outside the grid raises `TableError` and is never extrapolated. Lengths, corners and temperatures are read only at their grid values.
 

@@ -66,7 +66,7 @@ Gates are joined on met1 above each device, sources on a met1 bar below it, and 
 
 Measured gm lies within 0.6 % of the prediction and the DC gain within 0.25 dB, well inside 10 % and 3 dB. The noise lies within 4 % and the window ends within 17 mV. The window rows of sign-off, VCM ± 130 mV inside the window at every corner and temperature, hold with 40 mV to spare at the narrowest, ss and -40 C.
 
-The prediction puts the mirror pole at 45 to 58 MHz. The bench reads no pole, because the mirror node is not a port. It reads the excess phase of gm at 1 MHz instead, -0.99 to -1.21 degrees after extraction, against -0.49 to -0.63 degrees for the predicted doublet alone. Most of the difference, about 0.5 degrees, is the transit time of the input pair. In weak inversion its drain charge follows the gate late, by cdg/gm, about 1 ns at L = 1.5 um, which adds about 0.4 degrees at 1 MHz. The rest is not accounted for here. The excess phase counts in the Q of the filter, so the filter's prediction must take both terms. `tests/test_ota_bench.py` holds the bench's excess phase on the schematic cells to the doublet and the transit time from an operating point within 20 %.
+The prediction puts the mirror pole at 45 to 58 MHz. The bench reads no pole, because the mirror node is not a port. It reads the excess phase of gm at 1 MHz instead, which counts in the Q of the filter. The tool predicts that phase from the mirror doublet and from the transit time of the input pair, cdg/gm from the tables, 1.0 to 1.1 ns at L = 1.5 um. In weak inversion the pair's drain charge follows its gate late, and at f0 this delays the output current about as much as the doublet does. The prediction is -0.86 to -1.04 degrees at the corners above. After extraction the bench gives -0.99 to -1.21 degrees for OTA1 and -0.95 to -1.15 degrees for OTA2, 10 to 17 % more lag than predicted. The remainder is not separated into its sources here. `tests/test_ota_bench.py` holds the bench's excess phase on the schematic cells to the doublet and the transit time from an operating point within 20 %.
 
 ## Noise
 
