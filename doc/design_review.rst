@@ -16,7 +16,7 @@ The plan of ``gmc_lpf`` was reviewed once before any design work. The review wor
      - An input pair pushed to gm/Id near 11 needs 0.66 to 0.71 V of Vgs, so at the bottom of the swing the tail leaves saturation and HD3 falls to about -20 dB.
      - blocks sign-off
      - The pair runs in weak inversion (gm/Id of 20 or more) with a weak-inversion mirror (Vsg at most 0.8 V at ss and -40 C). VCM comes from the common-mode window of the sized OTAs.
-     - The tool sizes the cells from the device tables: pair gm/Id from 21.3 (ff, 85 C) to 27.8 (ss, -40 C), mirror Vsg 0.714 V at ss and -40 C, and VCM = 0.805 V, chosen from the windows. ``tests/test_transconductor.py`` holds the window check with a case just past each end. The ``window`` rows of ``signoff run`` hold VCM ± 130 mV inside the window of both cells after extraction at every corner and temperature, with 40 mV to spare at ss and -40 C (``doc/ota.md``). Not built yet: the ``hd3`` rows.
+     - The tool sizes the cells from the device tables: pair gm/Id from 21.3 (ff, 85 C) to 27.8 (ff, -40 C), mirror Vsg 0.714 V at ss and -40 C, and VCM = 0.805 V, chosen from the windows. ``tests/test_transconductor.py`` holds the window check with a case just past each end. The ``window`` rows of ``signoff run`` hold VCM ± 130 mV inside the window of both cells after extraction at every corner and temperature, with 40 mV to spare at ss and -40 C (Transconductor cells, section Predicted and measured figures). Not built yet: the ``hd3`` rows.
    * - R2
      - Trimming the tail currents moves gm only as I to the power 0.6 near moderate inversion, so the 5-bit code saturates before the passive corners are trimmed out.
      - misses a row
@@ -31,7 +31,7 @@ The plan of ``gmc_lpf`` was reviewed once before any design work. The review wor
      - The -90 degree trim leaves every Q error in f-3dB, and excess phase in each integrator with a low mirror doublet reaches 1.13 MHz at nominal R and C.
      - misses a row
      - The prediction models finite gain, the mirror doublet, node parasitics and the load, and pre-distorts C1/C2. The mirror pole stays at 30 f0 or more.
-     - The tool sizes the mirror pole to 45 MHz or more at every corner, counting the mirror node's wiring from the extracted cells. The input pair's transit time adds about as much excess phase again, and the tool predicts both: -0.86 to -1.04 degrees at 1 MHz, against -0.95 to -1.21 degrees from the ``ota`` bench after extraction (``doc/ota.md``). Not built yet: the prediction of Q with both terms and its test against a one-pole hand calculation, the compare step and the ``ac`` rows.
+     - The tool sizes the mirror pole to 45 MHz or more at every corner, counting the mirror node's wiring from the extracted cells. The input pair's transit time adds about as much excess phase again, and the tool predicts both: -0.86 to -1.04 degrees at 1 MHz, against -0.95 to -1.21 degrees from the ``ota`` bench after extraction (Transconductor cells, section Predicted and measured figures). Not built yet: the prediction of Q with both terms and its test against a one-pole hand calculation, the compare step and the ``ac`` rows.
    * - R5
      - With OTA2 drawn as two copies of one unit there were no separate widths for the gm1/gm2 swap fault to exchange, and swapping the pairs alone could pass.
      - blocks the named fault
@@ -41,7 +41,7 @@ The plan of ``gmc_lpf`` was reviewed once before any design work. The review wor
      - A series res_high_po and res_xhigh_po resistor is zero-TC only in simulation, since ngspice does not apply the TC of res_xhigh_po.
      - degrades margin
      - The core resistor is res_high_po alone, and its f0 drift of +3.4 % and -2.9 % is budgeted.
-     - The device tables hold res_high_po at the three passive corners and temperatures, with ngspice's TC: -2.7 % at -40 C and +3.2 % at 85 C against 27 C for 20 um of length (``doc/devices.md``). Not built yet: the ``ac`` rows at -40 and 85 C.
+     - The device tables hold res_high_po at the three passive corners and temperatures, with ngspice's TC: -2.7 % at -40 C and +3.2 % at 85 C against 27 C for 20 um of length (Device tables, section Passives). Not built yet: the ``ac`` rows at -40 and 85 C.
    * - R7
      - An excess noise factor of 2 understates the thermal noise; the kit's models give n near 5 for this OTA, which with 5 pF would use up the noise budget before flicker.
      - degrades margin
@@ -51,7 +51,7 @@ The plan of ``gmc_lpf`` was reviewed once before any design work. The review wor
      - 40 dB of DC gain needs a mirror near L = 8 um whose pole falls near 2 MHz, and 1.2 V leaves no room for a cascode.
      - degrades margin
      - The gain budget is 31 dB or more at every corner, and the Q loss from finite gain is counted in the f-3dB budget.
-     - The tool sizes the pair and mirror lengths for 31.5 dB or more. The ``ota`` bench after extraction gives 31.86 to 32.68 dB for both cells over the five corners and three temperatures, within 0.25 dB of the prediction (``doc/ota.md``). ``tests/test_ota_bench.py`` compares the bench gain with gm/(gds2 + gds4) at tt. Not built yet: the filter's gain prediction and the ``ac`` passband rows.
+     - The tool sizes the pair and mirror lengths for 31.5 dB or more. The ``ota`` bench after extraction gives 31.86 to 32.68 dB for both cells over the five corners and three temperatures, within 0.25 dB of the prediction (Transconductor cells, section Predicted and measured figures). ``tests/test_ota_bench.py`` compares the bench gain with gm/(gds2 + gds4) at tt. Not built yet: the filter's gain prediction and the ``ac`` passband rows.
    * - S1
      - The amplitude check at 100 kHz used the tail-current term alone (about 0.6 V), while ``vin``, ``v1`` and ``out`` all drive OTA inputs whose common-mode window leaves only about 0.1 V either side of VCM.
      - misses a check

@@ -277,13 +277,13 @@ def test_thermal_noise_against_n_k_t_over_c(designed):
     share_two = 1 - below_f0 / lowpass
     for (corner, temperature), figure in designed.thermal_noise_uvrms.items():
         n1, n2 = designed.excess_factors[corner, temperature]
-        hand = math.sqrt((share_one * n1 + share_two * n2) * devices.thermal_voltage(temperature) / 10e-12)
+        hand = math.sqrt((share_one * n1 + share_two * n2) * devices.thermal_energy(temperature) / 10e-12)
         assert figure == pytest.approx(hand * 1e6, rel=0.03), (corner, temperature)
 
 
 def test_thermal_noise_against_the_design_review_figure(designed):
     """The review budgets n = 5, 49 uVrms at 85 C; the tables give a smaller n, well inside a factor of 2."""
-    review = math.sqrt(5 * devices.thermal_voltage(85.0) / 10e-12) * 1e6
+    review = math.sqrt(5 * devices.thermal_energy(85.0) / 10e-12) * 1e6
     assert review == pytest.approx(49.7, abs=0.1)
     worst = designed.thermal_noise_uvrms[transconductor.greatest(designed.thermal_noise_uvrms)]
     assert 0.6 * review < worst <= review

@@ -185,6 +185,8 @@ def parse_iv(text, model, where):
         if len({len(row) for row in rows}) > 1:
             raise SpecificationError(where, f"sweep {number + 1} has rows of unequal length")
         data = np.array(rows)
+        if not np.all(np.isfinite(data)):
+            raise SpecificationError(where, f"sweep {number + 1} holds a value that is not a number")
         if data.shape != (len(vgs), 1 + len(LENGTHS_UM) * len(IV_QUANTITIES)):
             raise SpecificationError(where, f"sweep {number + 1} has shape {data.shape}")
         if not np.allclose(np.abs(data[:, 0]), vgs, atol=1e-6):

@@ -84,6 +84,8 @@ class Model:
         for label, values in (("vgs", self.vgs), ("vds", self.vds)):
             if values.ndim != 1 or len(values) < 2 or not np.all(np.isfinite(values)):
                 raise TableError(f"{name}.{label}", f"needs two or more finite grid points in {source}")
+        if not np.any(np.abs(self.vds - self.saturation_vds) < 1e-9):
+            raise TableError(f"{name}.saturation_vds_v", f"{self.saturation_vds} V is not on the drain grid in {source}")
         shape = (len(self.corners), len(self.temperatures_c), len(self.lengths_um), len(self.vsb), len(self.vds),
                  len(self.vgs))
         self._log = {quantity: np.log(_table(arrays, name, quantity, shape, source)) for quantity in IV_QUANTITIES}
@@ -163,6 +165,9 @@ class Model:
     def gate_voltage(self, corner, temperature_c, length_um, current, vds=None, vsb=0.0):
         """Gate voltage at which one finger carries `current`; with vds None the finger is a diode (vds = vgs)."""
         current = np.asarray(current, dtype=float)
+        if vds is not None and (np.any(~np.isfinite(vds)) or np.any(np.asarray(vds) < self.vds[0] - 1e-9)
+                                or np.any(np.asarray(vds) > self.vds[-1] + 1e-9)):
+            raise TableError("vds", f"vds outside {self.vds[0]:g} to {self.vds[-1]:g} V in the {self.name} table")
         low = np.full(current.shape, self.vgs[0])
         high = np.full(current.shape, self.vgs[-1])
 
@@ -231,7 +236,8 @@ class Passives:
     temperatures_c: tuple
 
 
-def thermal_voltage(temperature_c):
+def thermal_energy(temperature_c):
+    """k T in joules."""
     return BOLTZMANN * (temperature_c + ZERO_CELSIUS)
 
 

@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -7,7 +8,7 @@ from .spec import read_toml
 OTA_CELLS = ("ota_gm1", "ota_gm2")
 OTA_PARTS = ("pair", "mirror", "tail")
 OTA_PINS = (("inp", "ipin"), ("inn", "ipin"), ("out", "opin"), ("vbn", "ipin"), ("vdd", "iopin"), ("vss", "iopin"))
-MODELS = {"nfet_01v8_lvt", "pfet_01v8_lvt"}
+PART_MODELS = {"pair": "nfet_01v8_lvt", "mirror": "pfet_01v8_lvt", "tail": "nfet_01v8_lvt"}
 MINIMUM_LENGTH_UM = 0.35
 MINIMUM_WIDTH_UM = 0.42
 
@@ -46,7 +47,7 @@ def read_sizes(path):
             if key not in known:
                 raise SpecificationError(f"{cell}.{key}", f"is not one of {', '.join(sorted(known))}")
         target = table.get("gm_us")
-        if not isinstance(target, (int, float)) or not target > 0:
+        if not _number_in(target, 0.0):
             raise SpecificationError(f"{cell}.gm_us", f"must be a positive number in {path}")
         gm_us[cell] = float(target)
         cells[cell] = {part: _part(table, cell, part) for part in OTA_PARTS}
@@ -56,11 +57,18 @@ def read_sizes(path):
     values = {}
     for key in ("finger_current_ua", "vcm_v"):
         value = bias.get(key)
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+        if not _number_in(value, 0.0):
             raise SpecificationError(f"bias.{key}", f"must be a positive number in {path}")
         values[key] = float(value)
     _check_doubling(cells)
     return Sizes(cells, gm_us, values["finger_current_ua"], values["vcm_v"])
+
+
+def _number_in(value, least, strict=True):
+    """A finite number above least (or at it, where strict is False); a TOML true is not a number."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        return False
+    return value > least if strict else value >= least
 
 
 def _part(table, cell, part):
@@ -71,14 +79,14 @@ def _part(table, cell, part):
         if key not in entry:
             raise SpecificationError(f"{cell}.{part}.{key}", "is missing")
     model, w, length, fingers = entry["model"], entry["w_um"], entry["l_um"], entry["fingers"]
-    if model not in MODELS:
-        raise SpecificationError(f"{cell}.{part}.model", f"{model!r} is not one of {sorted(MODELS)}")
-    if not isinstance(fingers, int) or fingers < 1:
+    if model != PART_MODELS[part]:
+        raise SpecificationError(f"{cell}.{part}.model", f"{model!r} is not {PART_MODELS[part]}, the model of the {part}")
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
         raise SpecificationError(f"{cell}.{part}.fingers", "must be a positive whole number")
-    if not isinstance(w, (int, float)) or not w >= MINIMUM_WIDTH_UM:
-        raise SpecificationError(f"{cell}.{part}.w_um", f"must be at least {MINIMUM_WIDTH_UM}")
-    if not isinstance(length, (int, float)) or not length >= MINIMUM_LENGTH_UM:
-        raise SpecificationError(f"{cell}.{part}.l_um", f"must be at least {MINIMUM_LENGTH_UM}")
+    if not _number_in(w, MINIMUM_WIDTH_UM, strict=False):
+        raise SpecificationError(f"{cell}.{part}.w_um", f"must be a finite number of at least {MINIMUM_WIDTH_UM}")
+    if not _number_in(length, MINIMUM_LENGTH_UM, strict=False):
+        raise SpecificationError(f"{cell}.{part}.l_um", f"must be a finite number of at least {MINIMUM_LENGTH_UM}")
     return Part(model, float(w), float(length), fingers)
 
 
@@ -168,14 +176,14 @@ def sizes_text(design, specification):
     lines += ["# The tail gates share vbn, fed in the benches from one tail finger carrying this current,",
               "# and every OTA input and output sits at vcm_v.",
               "[bias]", f"finger_current_ua = {_toml_number(design.finger_current_ua)}",
-              f"vcm_v = {_toml_number(design.vcm_v, 3)}", ""]
+              f"vcm_v = {_toml_number(design.vcm_v)}", ""]
     return "\n".join(lines)
 
 
 PREDICTED_FIGURES = (
-    ("gm_us", 4), ("gain_db", 4), ("mirror_pole_mhz", 4), ("transit_ns", 3), ("excess_phase_deg", 3), ("pair_gm_over_id", 4),
-    ("mirror_vsg_v", 3), ("tail_vds_v", 3), ("tail_current_ua", 4), ("noise_1khz_nv", 4), ("noise_1mhz_nv", 4),
-    ("window_low_v", 3), ("window_high_v", 3))
+    ("gm_us", 4), ("gain_db", 4), ("mirror_pole_mhz", 4), ("transit_ns", 3), ("excess_phase_deg", 3),
+    ("pair_gm_over_id", 4), ("mirror_vsg_v", 4), ("tail_vds_v", 4), ("tail_current_ua", 4), ("noise_1khz_nv", 4),
+    ("noise_1mhz_nv", 4), ("window_low_v", 4), ("window_high_v", 4))
 
 
 def predicted_text(design, specification, corners, temperatures):
@@ -186,7 +194,7 @@ def predicted_text(design, specification, corners, temperatures):
              "# Each list runs over temperatures_c. The OTA figures are at VCM with the output held there and the",
              "# tail mirrored from one finger carrying finger_current_ua; noise is referred to the input.",
              f"temperatures_c = {row(temperatures, 3)}",
-             f"vcm_v = {_toml_number(design.vcm_v, 3)}",
+             f"vcm_v = {_toml_number(design.vcm_v)}",
              f"finger_current_ua = {_toml_number(design.finger_current_ua)}", "",
              "# output noise of the filter from 1 kHz to 1 MHz"]
     for name, table in (("thermal_noise_uvrms", design.thermal_noise_uvrms),

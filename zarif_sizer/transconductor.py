@@ -468,7 +468,8 @@ def _place(tables, parts, gm_target, vdd, budget, start=0.75):
 
 
 def _tail(tables, parts, gm_target, vdd, budget):
-    """The tail of least gate area whose window holds VCM with its spare, tried in order of area.
+    """The tail of least gate area whose window holds VCM with its spare, tried in order of area, or the widest
+    where no smaller one holds.
 
     Returns (parts, finger current, VCM, margin) or, where no tail fits, the best shortfall as (None, margin, corner).
     """
@@ -476,8 +477,10 @@ def _tail(tables, parts, gm_target, vdd, budget):
     lengths = [length for length in nfet.lengths_um if length >= budget.tail_length_min_um - 1e-9]
     shortfall = None
     trials = sorted(((length * fingers, length, fingers) for length in lengths for fingers in range(1, MAX_FINGERS + 1)))
-    # the widest tail at the shortest length has the lowest saturation voltage; if it fails, every tail does
+    # The widest tail at the shortest length goes first, for the lowest saturation voltage, and where its window
+    # fails the pair and mirror are given up without trying the other tails.
     order = [(0.0, lengths[0], MAX_FINGERS)] + trials[:TAIL_TRIALS]
+    widest = None
     for number, (_, length, fingers) in enumerate(order):
         trial = dict(parts, tail=Part(NFET, nfet.finger_width_um, length, fingers))
         try:
@@ -493,9 +496,12 @@ def _tail(tables, parts, gm_target, vdd, budget):
             if number == 0:
                 return shortfall
             continue
-        if number > 0:
-            return trial, current, vcm, margin
-    return shortfall
+        if number == 0:
+            widest = (trial, current, vcm, margin)
+            continue
+        return trial, current, vcm, margin
+    # no smaller tail holds the window, so the widest serves
+    return widest
 
 
 def design(gm_targets, f0_hz, sizing: Sizing, vdd, tables=None, budget=Budget()):
@@ -514,28 +520,34 @@ def design(gm_targets, f0_hz, sizing: Sizing, vdd, tables=None, budget=Budget())
     if not candidates:
         raise SpecificationError("transconductor", "no input pair and mirror in the tables meets the gm/Id, "
                                  f"Vsg, pole and gain budgets for gm = {first * 1e6:.4g} uS")
-    shortfall = None
+    # the best window shortfall, and the budget that the least design holding the window misses
+    shortfall, missed = None, None
     for parts in candidates[:CANDIDATE_TRIALS]:
         placed = _tail(tables, parts, first, vdd, budget)
         if placed[0] is None:
-            if shortfall is None or placed[1] > shortfall[1]:
-                shortfall = placed
+            if shortfall is None or placed[1] > shortfall[0]:
+                shortfall = placed[1:]
             continue
         parts, current, vcm, _ = placed
         cells = tuple(Cell(name, gm * 1e6, scale(parts, gm / first, name)) for name, gm in zip(OTA_CELLS, gm_targets))
-        result = predict(tables, cells, current, vcm, vdd, f0_hz, sizing, budget)
+        try:
+            result = predict(tables, cells, current, vcm, vdd, f0_hz, sizing, budget)
+        except SpecificationError as error:
+            missed = missed or str(error)
+            continue
         problems = verify(result, f0_hz, budget)
         if not problems:
             return result
-        if shortfall is None or math.isfinite(shortfall[1]):
-            shortfall = (None, -math.inf, f"the least design that holds the window misses a budget: {problems[0]}")
-    margin, where = shortfall[1], shortfall[2]
+        missed = missed or problems[0]
+    if missed is not None:
+        raise SpecificationError("transconductor", f"the least design that holds the window misses a budget: {missed}")
+    margin, where = shortfall
     need = (budget.swing_v + budget.window_spare_v) * 1e3
-    if math.isfinite(margin):
-        raise SpecificationError("common-mode window", f"no size holds VCM plus and minus {need:.0f} mV with "
-                                 f"{budget.window_allowance_v * 1e3:.0f} mV of allowance; the best falls "
-                                 f"{-margin * 1e3:.1f} mV short at {where}")
-    raise SpecificationError("transconductor", str(where))
+    if not math.isfinite(margin):
+        raise SpecificationError("common-mode window", f"no size solves: {where}")
+    raise SpecificationError("common-mode window", f"no size holds VCM plus and minus {need:.0f} mV with "
+                             f"{budget.window_allowance_v * 1e3:.0f} mV of allowance; the best falls "
+                             f"{(budget.window_allowance_v - margin) * 1e3:.1f} mV short at {where}")
 
 
 def predict(tables, cells, current, vcm, vdd, f0_hz, sizing, budget):
@@ -547,12 +559,15 @@ def predict(tables, cells, current, vcm, vdd, f0_hz, sizing, budget):
     for cell in cells:
         for corner in CORNERS:
             for temperature in TEMPERATURES_C:
-                swept = operate(tables, cell.parts, current, corner, temperature, sweep, vdd)
-                low, high = window(sweep, swept.gm, swept.valid, vcm, budget.window_gm_fraction)
                 point = operate(tables, cell.parts, current, corner, temperature, [vcm], vdd)
                 if not point.valid[0]:
                     raise SpecificationError(cell.name, f"does not solve at VCM {vcm:.3f} V at {corner}, "
                                              f"{temperature:g} C")
+                swept = operate(tables, cell.parts, current, corner, temperature, sweep, vdd)
+                try:
+                    low, high = window(sweep, swept.gm, swept.valid, vcm, budget.window_gm_fraction)
+                except SpecificationError as error:
+                    raise SpecificationError(cell.name, f"at {corner}, {temperature:g} C: {error}") from None
                 noise = point.noise
                 figures[cell.name, corner, temperature] = Figures(
                     gm_us=float(point.gm[0] * 1e6),
@@ -586,7 +601,7 @@ def predict(tables, cells, current, vcm, vdd, f0_hz, sizing, budget):
             thermal[corner, temperature] = math.sqrt(white) * 1e6
             flicker[corner, temperature] = math.sqrt(pink) * 1e6
             excess[corner, temperature] = tuple(
-                densities[cell.name, corner, temperature][2] / (4 * devices.thermal_voltage(temperature))
+                densities[cell.name, corner, temperature][2] / (4 * devices.thermal_energy(temperature))
                 for cell in cells)
     return Design(cells=cells, finger_current_ua=current * 1e6, vcm_v=vcm, figures=figures,
                   thermal_noise_uvrms=thermal, flicker_noise_uvrms=flicker, excess_factors=excess)

@@ -23,7 +23,7 @@ Further targets build the views and judge them.
 | `make views` | the schematics, netlists, layouts and device tables made again apart, which sign-off reads and compares |
 | `make signoff` | `signoff run signoff/gmc_lpf.toml` on the views just built |
 
-The command `zarif-sizer synth` sizes any section of Table 8.1, or the general structure of equation 8.12, for a target given by f0 and Q, by a named prototype or by its coefficients, and prints the gm of every OTA and the maximum input amplitude of equation 8.15. For example, `.venv/bin/zarif-sizer synth c --f0 1e6 --q 5 --c1 10 --c2 10 --vs 0.1 --is 4` sizes a 1 MHz bandpass with Q = 5. The networks and their derivation are in `doc/method.md`.
+The command `zarif-sizer synth` sizes any section of Table 8.1, or the general structure of equation 8.12, for a target given by f0 and Q, by a named prototype or by its coefficients, and prints the gm of every OTA and the maximum input amplitude of equation 8.15. For example, `.venv/bin/zarif-sizer synth c --f0 1e6 --q 5 --c1 10 --c2 10 --vs 0.1 --is 4` sizes a 1 MHz bandpass with Q = 5. The networks and their derivation are in the note OTA-C synthesis.
 
 ## Tools
 

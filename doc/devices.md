@@ -36,4 +36,4 @@ ngspice applies the temperature coefficient of res_high_po and none to the capac
 
 ## Checks
 
-`tests/test_devices.py` compares the tables with ngspice runs of single devices at points off the grid. At Vgs = 0.4625 V, Vds = 0.5 V and Vsb = 0.15 V the table's current and gm of an nfet_01v8_lvt finger at L = 2 um lie within 0.4 % and 1.6 % of ngspice, and those of a pfet_01v8_lvt finger within 0.5 %. At 0.5 uA per finger the white noise lies within 2.2 % and the flicker noise at 1 kHz within 11 % of an ngspice noise run. The tests also refuse each kind of garbled table and each query outside the grid. `tests/test_characterise.py` runs one small job of the generator and holds its parsers to garbled input.
+`tests/test_devices.py` compares the tables with ngspice runs of single devices at points off the grid. At Vgs = 0.4625 V, Vds = 0.5 V and Vsb = 0.15 V the table's current and gm of an nfet_01v8_lvt finger at L = 2 um lie within 0.4 % and 1.6 % of ngspice, and those of a pfet_01v8_lvt finger within 0.5 %. At 0.5 uA per finger the white noise and the flicker noise at 1 kHz lie within 0.5 % of an ngspice noise run. The tests also refuse each kind of garbled table and each query outside the grid. `tests/test_characterise.py` runs one small job of the generator and holds its parsers to garbled input.

@@ -27,7 +27,7 @@ In the benches the tail is biased from one tail finger carrying 4.0 uA, which gi
 
 ## Sizing
 
-The tool sizes OTA1 for gm1 of the synthesis and repeats it at the same current density for OTA2. It solves each OTA from the tables (the tail copying the bias finger at its own drain voltage, the diode side of the pair at the mirror's gate voltage, the output side at VCM, and the pair's body effect), so every figure below comes from the same model. The budgets are those of the plan's transconductor table.
+The tool sizes OTA1 for gm1 of the synthesis and repeats it at the same current density for OTA2. It solves each OTA from the tables (the tail copying the bias finger at its own drain voltage, the diode side of the pair at the mirror's gate voltage, the output side at VCM, and the pair's body effect), so every figure below comes from the same model. The budgets are those of the section Transconductor cells of the zarif-sizer architecture.
 
 | budget | where it holds | how the tool meets it |
 |---|---|---|
@@ -50,21 +50,21 @@ Gates are joined on met1 above each device, sources on a met1 bar below it, and 
 
 ## Predicted and measured figures
 
-`zarif-sizer size` writes the predicted figures of both cells at every corner and temperature into `design/gmc_lpf.predicted.toml`. The sign-off run made for this document on 25 December 2026 (`signoff run signoff/gmc_lpf.toml`, SIGNOFF OPEN with drc, lvs, pex and rebuilt passing) ran `benches/ota.sp` and `benches/window.sp` on the extracted cells at the five corners and three temperatures. The table gives OTA1 at the process corners. OTA2 matched OTA1 in every figure but noise, which is lower by the square root of 2, and the passive crossings matched their process corners, since the cells hold no resistor or capacitor. Each cell shows the figure predicted and then the figure measured.
+`zarif-sizer size` writes the predicted figures of both cells at every corner and temperature into `design/gmc_lpf.predicted.toml`. The sign-off run made for this document on 25 December 2026 (`signoff run signoff/gmc_lpf.toml`, SIGNOFF OPEN with drc, lvs, pex and rebuilt passing) ran `benches/ota.sp` and `benches/window.sp` on the extracted cells at the five corners and three temperatures. The table gives OTA1 at the process corners. OTA2 gave twice the gm of OTA1, the same gain and window and noise lower by the square root of 2, and the passive crossings matched their process corners, since the cells hold no resistor or capacitor. Each cell shows the figure predicted and then the figure measured.
 
 | corner | gm (uS) | DC gain (dB) | noise at 1 kHz (nV/√Hz) | noise at 1 MHz (nV/√Hz) | window (V) |
 |---|---|---|---|---|---|
-| tt, -40 C | 48.59, 48.78 | 32.84, 32.67 | 95.8, 98.4 | 27.5, 28.3 | 0.629 to 1.030, 0.622 to 1.041 |
-| tt, 27 C | 44.43, 44.51 | 32.57, 32.54 | 103.4, 104.9 | 34.4, 35.5 | 0.602 to 1.030, 0.594 to 1.041 |
-| tt, 85 C | 40.31, 40.41 | 31.97, 32.02 | 112.7, 113.1 | 40.8, 42.0 | 0.583 to 1.020, 0.572 to 1.026 |
+| tt, -40 C | 48.59, 48.78 | 32.84, 32.67 | 95.8, 98.4 | 27.5, 28.3 | 0.629 to 1.027, 0.622 to 1.041 |
+| tt, 27 C | 44.43, 44.51 | 32.57, 32.54 | 103.4, 104.9 | 34.4, 35.5 | 0.602 to 1.027, 0.594 to 1.041 |
+| tt, 85 C | 40.31, 40.41 | 31.97, 32.02 | 112.7, 113.1 | 40.8, 42.0 | 0.583 to 1.016, 0.572 to 1.026 |
 | ss, -40 C | 47.49, 47.76 | 32.92, 32.68 | 98.8, 102.3 | 27.6, 28.5 | 0.641 to 0.973, 0.635 to 0.986 |
-| ss, 27 C | 43.69, 43.74 | 32.71, 32.60 | 106.0, 108.6 | 34.5, 35.7 | 0.621 to 1.010, 0.608 to 1.026 |
-| ss, 85 C | 39.70, 39.76 | 32.15, 32.14 | 115.4, 117.0 | 40.9, 42.3 | 0.597 to 1.010, 0.587 to 1.027 |
-| ff, -40 C | 49.71, 49.76 | 32.73, 32.65 | 92.6, 94.3 | 27.4, 28.1 | 0.620 to 1.050, 0.609 to 1.058 |
-| ff, 27 C | 45.18, 45.28 | 32.43, 32.45 | 100.6, 101.0 | 34.3, 35.2 | 0.590 to 1.030, 0.581 to 1.039 |
-| ff, 85 C | 41.01, 41.13 | 31.74, 31.86 | 110.0, 109.1 | 40.7, 41.8 | 0.565 to 1.010, 0.558 to 1.021 |
+| ss, 27 C | 43.69, 43.74 | 32.71, 32.60 | 106.0, 108.6 | 34.5, 35.7 | 0.621 to 1.006, 0.608 to 1.026 |
+| ss, 85 C | 39.70, 39.76 | 32.15, 32.14 | 115.4, 117.0 | 40.9, 42.3 | 0.597 to 1.014, 0.587 to 1.027 |
+| ff, -40 C | 49.71, 49.76 | 32.73, 32.65 | 92.6, 94.3 | 27.4, 28.1 | 0.620 to 1.051, 0.609 to 1.058 |
+| ff, 27 C | 45.18, 45.28 | 32.43, 32.45 | 100.6, 101.0 | 34.3, 35.2 | 0.590 to 1.029, 0.581 to 1.039 |
+| ff, 85 C | 41.01, 41.13 | 31.74, 31.86 | 110.0, 109.1 | 40.7, 41.8 | 0.565 to 1.014, 0.558 to 1.021 |
 
-Measured gm lies within 0.6 % of the prediction and the DC gain within 0.25 dB, well inside 10 % and 3 dB. The noise lies within 4 % and the window ends within 17 mV. The window rows of sign-off, VCM ± 130 mV inside the window at every corner and temperature, hold with 40 mV to spare at the narrowest, ss and -40 C.
+Measured gm lies within 0.6 % of the prediction and the DC gain within 0.25 dB, well inside 10 % and 3 dB. The noise lies within 4 % and the window ends within 20 mV. The window rows of sign-off, VCM ± 130 mV inside the window at every corner and temperature, hold with 40 mV to spare at the narrowest, ss and -40 C.
 
 The prediction puts the mirror pole at 45 to 58 MHz. The bench reads no pole, because the mirror node is not a port. It reads the excess phase of gm at 1 MHz instead, which counts in the Q of the filter. The tool predicts that phase from the mirror doublet and from the transit time of the input pair, cdg/gm from the tables, 1.0 to 1.1 ns at L = 1.5 um. In weak inversion the pair's drain charge follows its gate late, and at f0 this delays the output current about as much as the doublet does. The prediction is -0.86 to -1.04 degrees at the corners above. After extraction the bench gives -0.99 to -1.21 degrees for OTA1 and -0.95 to -1.15 degrees for OTA2, 10 to 17 % more lag than predicted. The remainder is not separated into its sources here. `tests/test_ota_bench.py` holds the bench's excess phase on the schematic cells to the doublet and the transit time from an operating point within 20 %.
 
