@@ -1,5 +1,4 @@
 import argparse
-import math
 import sys
 from pathlib import Path
 

@@ -462,9 +462,9 @@ def _place(tables, parts, gm_target, vdd, budget, start=0.75):
         current = finger_current(tables, parts, gm_target, vcm, vdd)
         chosen, margin, corner = choose_vcm(_windows(tables, parts, current, vdd, budget), budget)
         if abs(chosen - vcm) < 1e-9:
-            break
+            return current, vcm, margin, corner
         vcm = chosen
-    return current, vcm, margin, corner
+    return finger_current(tables, parts, gm_target, vcm, vdd), vcm, margin, corner
 
 
 def _tail(tables, parts, gm_target, vdd, budget):
