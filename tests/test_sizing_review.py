@@ -12,8 +12,6 @@ from test_devices import npz_bytes, small, stored, write_tables
 from zarif_sizer import characterise, devices, emit, transconductor
 from zarif_sizer.devices import TableError
 from zarif_sizer.errors import SpecificationError
-from zarif_sizer.prototype import butterworth
-from zarif_sizer.synthesis import get_section
 
 ROOT = Path(__file__).resolve().parent.parent
 BUDGET = transconductor.Budget()
@@ -22,21 +20,6 @@ SPECIFICATION = "specs/gmc_lpf.toml"
 # printed precision
 PRINTED = 0.5e-3
 DOCUMENT_ROW = re.compile(r"^\| (tt|ss|ff), (-?\d+) C \|.*\| ([0-9.]+) to ([0-9.]+), ([0-9.]+) to ([0-9.]+) \|$", re.M)
-
-
-@pytest.fixture(scope="module")
-def tables():
-    return devices.load()
-
-
-@pytest.fixture(scope="module")
-def section_b():
-    return get_section("b").size(butterworth(1e6, "lowpass", 1.0), 10e-12, 10e-12)
-
-
-@pytest.fixture(scope="module")
-def designed(tables, section_b):
-    return transconductor.design(section_b.gm, 1e6, section_b, 1.2, tables)
 
 
 def document_windows():

@@ -8,8 +8,6 @@ import pytest
 
 from zarif_sizer import devices, emit, transconductor
 from zarif_sizer.errors import SpecificationError
-from zarif_sizer.prototype import butterworth
-from zarif_sizer.synthesis import get_section
 
 ROOT = Path(__file__).resolve().parent.parent
 BUDGET = transconductor.Budget()
@@ -30,22 +28,6 @@ def plateau(low, high, edge=0.02):
 
 def every(gm):
     return np.ones(gm.shape, dtype=bool)
-
-
-@pytest.fixture(scope="module")
-def tables():
-    return devices.load()
-
-
-@pytest.fixture(scope="module")
-def section_b():
-    section = get_section("b")
-    return section.size(butterworth(1e6, "lowpass", 1.0), 10e-12, 10e-12)
-
-
-@pytest.fixture(scope="module")
-def designed(tables, section_b):
-    return transconductor.design(section_b.gm, 1e6, section_b, 1.2, tables)
 
 
 # window edges

@@ -1,8 +1,7 @@
-import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from .errors import SpecificationError
+from .errors import SpecificationError, require_finite, require_positive
 from .spec import read_toml
 
 OTA_CELLS = ("ota_gm1", "ota_gm2")
@@ -46,29 +45,14 @@ def read_sizes(path):
         for key in table:
             if key not in known:
                 raise SpecificationError(f"{cell}.{key}", f"is not one of {', '.join(sorted(known))}")
-        target = table.get("gm_us")
-        if not _number_in(target, 0.0):
-            raise SpecificationError(f"{cell}.gm_us", f"must be a positive number in {path}")
-        gm_us[cell] = float(target)
+        gm_us[cell] = require_positive(f"{cell}.gm_us", table.get("gm_us"))
         cells[cell] = {part: _part(table, cell, part) for part in OTA_PARTS}
     bias = raw.get("bias")
     if not isinstance(bias, dict):
         raise SpecificationError("bias", f"no [bias] table in {path}")
-    values = {}
-    for key in ("finger_current_ua", "vcm_v"):
-        value = bias.get(key)
-        if not _number_in(value, 0.0):
-            raise SpecificationError(f"bias.{key}", f"must be a positive number in {path}")
-        values[key] = float(value)
+    values = {key: require_positive(f"bias.{key}", bias.get(key)) for key in ("finger_current_ua", "vcm_v")}
     _check_doubling(cells)
     return Sizes(cells, gm_us, values["finger_current_ua"], values["vcm_v"])
-
-
-def _number_in(value, least, strict=True):
-    """A finite number above least (or at it, where strict is False); a TOML true is not a number."""
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        return False
-    return value > least if strict else value >= least
 
 
 def _part(table, cell, part):
@@ -83,10 +67,12 @@ def _part(table, cell, part):
         raise SpecificationError(f"{cell}.{part}.model", f"{model!r} is not {PART_MODELS[part]}, the model of the {part}")
     if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
         raise SpecificationError(f"{cell}.{part}.fingers", "must be a positive whole number")
-    if not _number_in(w, MINIMUM_WIDTH_UM, strict=False):
-        raise SpecificationError(f"{cell}.{part}.w_um", f"must be a finite number of at least {MINIMUM_WIDTH_UM}")
-    if not _number_in(length, MINIMUM_LENGTH_UM, strict=False):
-        raise SpecificationError(f"{cell}.{part}.l_um", f"must be a finite number of at least {MINIMUM_LENGTH_UM}")
+    w = require_finite(f"{cell}.{part}.w_um", w)
+    if w < MINIMUM_WIDTH_UM:
+        raise SpecificationError(f"{cell}.{part}.w_um", f"must be at least {MINIMUM_WIDTH_UM}")
+    length = require_finite(f"{cell}.{part}.l_um", length)
+    if length < MINIMUM_LENGTH_UM:
+        raise SpecificationError(f"{cell}.{part}.l_um", f"must be at least {MINIMUM_LENGTH_UM}")
     return Part(model, float(w), float(length), fingers)
 
 
