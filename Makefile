@@ -1,8 +1,11 @@
 VENV := .venv
 PY := $(VENV)/bin/python
+# The package and the layout scripts run from this tree, not from the path that the editable install names, so that
+# a copy of the tree with a planted fault builds its own views.
+RUN := PYTHONPATH=. $(PY)
 SIZES := design/gmc_lpf.sizes.toml
 SPEC := specs/gmc_lpf.toml
-CELLS := ota_gm1 ota_gm2
+CELLS := ota_gm1 ota_gm2 bias_gm
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
@@ -25,7 +28,7 @@ $(VENV)/installed: pyproject.toml
 	touch $@
 
 size: venv
-	$(VENV)/bin/zarif-sizer size $(SPEC) --out build/sized
+	$(RUN) -m zarif_sizer.cli size $(SPEC) --out build/sized
 
 # the committed sizes and predicted figures are the main job's output
 sizes: size
@@ -42,11 +45,11 @@ test: venv netlists
 	$(PY) -m pytest -q
 
 schematics: venv
-	$(VENV)/bin/zarif-sizer emit $(SIZES) --schematics schematics
+	$(RUN) -m zarif_sizer.cli emit $(SIZES) --schematics schematics
 
 # the same schematics written apart, for sign-off to compare with the committed ones
 build/schematics: venv
-	$(VENV)/bin/zarif-sizer emit $(SIZES) --schematics build/schematics
+	$(RUN) -m zarif_sizer.cli emit $(SIZES) --schematics build/schematics
 
 # xschem exits 1 without a ~/.xschem folder
 netlists: pdk venv
@@ -58,11 +61,11 @@ netlists: pdk venv
 	done
 
 layout: pdk venv
-	$(PY) layout/place.py devices --sizes $(SIZES) --out build/layout/devices.txt
+	$(RUN) layout/place.py devices --sizes $(SIZES) --out build/layout/devices.txt
 	DEVICE_LIST=build/layout/devices.txt DEVICE_DIR=build/layout/devices \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/devices.tcl > build/layout/magic.log 2>&1 \
 	  || { tail -20 build/layout/magic.log; exit 1; }
-	$(PY) layout/place.py place --sizes $(SIZES) --devices build/layout/devices --out build/gds
+	$(RUN) layout/place.py place --sizes $(SIZES) --devices build/layout/devices --out build/gds
 
 views: build/schematics build/tables netlists layout
 

@@ -21,6 +21,16 @@ proc draw_mos {name model w l nf} {
     sky130::sky130_fd_pr__${model}_draw $params
 }
 
+proc draw_res {name model w l} {
+    load $name
+    box 0 0 0 0
+    set params [sky130::sky130_fd_pr__${model}_defaults]
+    dict set params w $w
+    dict set params l $l
+    dict set params guard 0
+    sky130::sky130_fd_pr__${model}_draw $params
+}
+
 # one contact of substrate or well tap, tiled by the placement into a strip
 proc draw_tap {name type} {
     load $name
@@ -50,6 +60,7 @@ while {[gets $handle line] >= 0} {
     set name [lindex $line 1]
     switch -- $kind {
         mos {draw_mos $name {*}[lrange $line 2 end]}
+        res {draw_res $name {*}[lrange $line 2 end]}
         tap {draw_tap $name [lindex $line 2]}
         default {
             puts stderr "devices.tcl: unknown device kind '$kind' in $list_path"

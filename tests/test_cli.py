@@ -1,3 +1,5 @@
+import contextlib
+import io
 import math
 import os
 import re
@@ -20,20 +22,19 @@ GM_ROW = re.compile(r"^\| (\d) \| (ota_gm\d) \| [^|]+ \| ([0-9.]+) \| ", re.M)
 PASSBAND_IS1 = re.compile(r"^\| passband \| Is1/\\\|Y1\\\|max \| ([0-9.]+) uA/V \| [^|]+ \| ([0-9.]+) \|$", re.M)
 
 
-@pytest.fixture
-def at_root(monkeypatch):
-    monkeypatch.chdir(ROOT)
-
-
+# sizing with the bias core takes about 90 s, so the module sizes once and keeps what it printed
 @pytest.fixture(scope="module")
 def sized(tmp_path_factory):
     out = tmp_path_factory.mktemp("sized")
     previous = Path.cwd()
+    printed = io.StringIO()
     os.chdir(ROOT)
     try:
-        assert main(["size", "specs/gmc_lpf.toml", "--out", str(out)]) == 0
+        with contextlib.redirect_stdout(printed):
+            assert main(["size", "specs/gmc_lpf.toml", "--out", str(out)]) == 0
     finally:
         os.chdir(previous)
+    (out / "printed.txt").write_text(printed.getvalue())
     return out
 
 
@@ -43,9 +44,8 @@ def test_size_writes_the_report(sized):
     assert gm == {"ota_gm1": pytest.approx(44.43, abs=0.005), "ota_gm2": pytest.approx(88.86, abs=0.005)}
 
 
-def test_size_prints_the_report(tmp_path, at_root, capsys):
-    assert main(["size", "specs/gmc_lpf.toml", "--out", str(tmp_path)]) == 0
-    assert capsys.readouterr().out == (tmp_path / "gmc_lpf.md").read_text()
+def test_size_prints_the_report(sized):
+    assert (sized / "printed.txt").read_text() == (sized / "gmc_lpf.md").read_text()
 
 
 def test_size_writes_the_committed_sizes(sized):
@@ -81,7 +81,7 @@ def table_count(text):
 
 
 def test_report_tables_keep_their_columns(sized):
-    assert table_count((sized / "gmc_lpf.md").read_text()) == 5
+    assert table_count((sized / "gmc_lpf.md").read_text()) == 6
 
 
 def test_garbled_specification_writes_nothing(tmp_path, capsys):

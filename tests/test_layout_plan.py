@@ -1,24 +1,21 @@
 import dataclasses
-import importlib.util
 import sys
+from collections import Counter
 from pathlib import Path
 
 import pytest
 from sizes_edit import SIZES, sizes_file
 
+from zarif_sizer import emit
+
 ROOT = Path(__file__).resolve().parent.parent
+LAYOUT_SIZES = ROOT / "tests" / "cases" / "sizes_layout.toml"
 CELLS = ("ota_gm1", "ota_gm2")
 
-
-def load_place():
-    spec = importlib.util.spec_from_file_location("place", ROOT / "layout" / "place.py")
-    module = importlib.util.module_from_spec(spec)
-    sys.modules[spec.name] = module
-    spec.loader.exec_module(module)
-    return module
-
-
-place = load_place()
+sys.path.insert(0, str(ROOT / "layout"))
+import drawing  # noqa: E402
+import ota_cell  # noqa: E402
+import place  # noqa: E402
 
 
 def terminals(slot):
@@ -38,38 +35,67 @@ def check_dummies(row, entry, net):
 
 @pytest.fixture(scope="module")
 def sizes():
-    return place.read_sizes(SIZES)
+    return place.read_sizes(LAYOUT_SIZES)
 
 
 @pytest.fixture(scope="module")
 def rows(sizes):
-    return {cell: place.ota_rows(sizes[cell]) for cell in CELLS}
+    return place.cell_rows(sizes)
+
+
+def tail_rows(rows, cell):
+    return rows[cell][:-2]
 
 
 # rows of each cell
 
 @pytest.mark.parametrize("cell", CELLS)
-def test_three_rows_with_the_well_on_the_mirror(rows, cell):
-    assert len(rows[cell]) == 3
-    assert [row.well for row in rows[cell]] == [False, False, True]
+def test_well_on_the_mirror_row_only(rows, cell):
+    assert [row.well for row in rows[cell]] == [False] * (len(rows[cell]) - 1) + [True]
 
 
 @pytest.mark.parametrize("cell", CELLS)
-def test_tail_row(sizes, rows, cell):
-    tail = rows[cell][0]
-    entry = sizes[cell]["tail"]
-    assert len(tail.slots) == 3
-    check_dummies(tail, entry, "vss")
-    device = tail.slots[1]
-    assert terminals(device) == ("vbn", "vss", "tail")
-    assert device.device.fingers == entry.fingers
-    assert shape(device) == (entry.model, entry.w_um, entry.l_um)
+def test_tail_rows_are_equal_and_hold_the_tail(sizes, rows, cell):
+    entry = sizes.cells[cell]["tail"]
+    tails = tail_rows(rows, cell)
+    assert len(tails) > 1
+    for row in tails:
+        assert len(row.slots) == 3
+        check_dummies(row, entry, "vss")
+        device = row.slots[1]
+        assert terminals(device) == ("vbn", "vss", "tail")
+        assert shape(device) == (entry.model, entry.w_um, entry.l_um)
+        assert device.device.fingers <= drawing.FOLD_MOST
+        assert row == tails[0]
+    assert sum(row.slots[1].device.fingers for row in tails) == entry.fingers
+
+
+def test_tail_rows_hold_every_tail_finger():
+    cells = emit.read_sizes(SIZES).cells
+    for cell in CELLS:
+        fingers = cells[cell]["tail"].fingers
+        tails = ota_cell.ota_rows(cells[cell])[:-2]
+        assert len(tails) == fingers // drawing.fold(fingers)
+        assert sum(row.slots[1].device.fingers for row in tails) == fingers
+
+
+@pytest.mark.parametrize("fingers, per_row", [
+    (1, 1), (12, 12), (16, 8), (32, 8), (18, 9), (36, 9), (24, 12), (15, 5), (30, 10),
+])
+def test_fold(fingers, per_row):
+    assert drawing.fold(fingers) == per_row
+
+
+@pytest.mark.parametrize("fingers", [13, 17, 26])
+def test_fold_refuses_unequal_rows(fingers):
+    with pytest.raises(SystemExit, match=f"{fingers} fingers do not fold"):
+        drawing.fold(fingers)
 
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_pair_row_is_abba(sizes, rows, cell):
-    pair = rows[cell][1]
-    entry = sizes[cell]["pair"]
+    pair = rows[cell][-2]
+    entry = sizes.cells[cell]["pair"]
     assert len(pair.slots) == 6
     check_dummies(pair, entry, "vss")
     halves = {("inp", "mirror"): "A", ("inn", "out"): "B"}
@@ -83,8 +109,8 @@ def test_pair_row_is_abba(sizes, rows, cell):
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_mirror_row_interdigitated(sizes, rows, cell):
-    mirror = rows[cell][2]
-    entry = sizes[cell]["mirror"]
+    mirror = rows[cell][-1]
+    entry = sizes.cells[cell]["mirror"]
     assert len(mirror.slots) == 2 * entry.fingers + 2
     check_dummies(mirror, entry, "vdd")
     active = mirror.slots[1:-1]
@@ -100,42 +126,123 @@ def fingers(slots):
 
 
 def test_gm2_rows_double_gm1(rows):
-    (tail1, pair1, mirror1), (tail2, pair2, mirror2) = ([row.slots[1:-1] for row in rows[cell]] for cell in CELLS)
-    for one, two in ((tail1, tail2), (pair1, pair2)):
-        assert len(two) == len(one)
-        assert fingers(two) == [2 * count for count in fingers(one)]
+    tails1, tails2 = (tail_rows(rows, cell) for cell in CELLS)
+    assert len(tails2) == 2 * len(tails1)
+    assert tails2[0] == tails1[0]
+    (pair1, mirror1), (pair2, mirror2) = ([row.slots[1:-1] for row in rows[cell][-2:]] for cell in CELLS)
+    assert len(pair2) == len(pair1)
+    assert fingers(pair2) == [2 * count for count in fingers(pair1)]
     assert len(mirror2) == 2 * len(mirror1)
     assert set(fingers(mirror1)) == set(fingers(mirror2)) == {1}
 
 
 @pytest.mark.parametrize("fingers", [3, 5])
 def test_odd_pair_fingers_exit(sizes, fingers):
-    cell = dict(sizes["ota_gm1"], pair=dataclasses.replace(sizes["ota_gm1"]["pair"], fingers=fingers))
+    cell = dict(sizes.cells["ota_gm1"], pair=dataclasses.replace(sizes.cells["ota_gm1"]["pair"], fingers=fingers))
     with pytest.raises(SystemExit, match="even finger count"):
-        place.ota_rows(cell)
+        ota_cell.ota_rows(cell)
+
+
+# rows of bias_gm
+
+@pytest.fixture(scope="module")
+def bias(rows):
+    return rows[emit.BIAS_CELL]
+
+
+def slots_of(rows):
+    return [slot for row in rows if isinstance(row, drawing.Row) for slot in row.slots]
+
+
+def test_every_bias_transistor_in_the_rows(sizes, bias):
+    slots = slots_of(bias)
+    for name, part, drain, gate, source, _ in emit.bias_transistors(sizes.bias):
+        mine = [slot for slot in slots if slot.instance == name]
+        assert mine, name
+        for slot in mine:
+            assert terminals(slot) == (gate, source, drain), name
+            assert shape(slot) == (part.model, part.w_um, part.l_um), name
+        assert sum(fingers(mine)) == part.fingers, name
+    names = {name for name, *_ in emit.bias_transistors(sizes.bias)}
+    for slot in slots:
+        if slot.instance not in names:
+            assert slot.instance == "" and terminals(slot) in (("vss",) * 3, ("vdd",) * 3)
+
+
+def test_every_bias_resistor_once(sizes, bias):
+    bars = [bar for row in bias if isinstance(row, drawing.BarRow) for bar in row.bars]
+    resistors = emit.bias_resistors(sizes.bias)
+    assert Counter(bar.instance for bar in bars) == Counter(name for name, *_ in resistors)
+    placed = {bar.instance: bar for bar in bars}
+    for name, resistor, plus, minus, _ in resistors:
+        bar = placed[name]
+        assert (bar.model, bar.w_um, bar.l_um) == (resistor.model, resistor.w_um, resistor.l_um)
+        assert {bar.bottom, bar.top} == {plus, minus}
+
+
+def test_bars_in_series_meet_at_one_end(bias):
+    for row in bias:
+        if isinstance(row, drawing.BarRow):
+            joined = {net for _, _, net in drawing.bridges(row.bars)}
+            assert row.local <= joined
+            for left, right in zip(row.bars, row.bars[1:]):
+                shared = {left.bottom, left.top} & {right.bottom, right.top}
+                assert all(net in joined for net in shared)
+
+
+def row_of(rows, instance):
+    return next(row for row in rows if isinstance(row, drawing.Row) and
+                any(slot.instance == instance for slot in row.slots))
+
+
+@pytest.mark.parametrize("centre, sides", [("MN1", "MN2"), ("MC1", "MC2")])
+def test_core_pairs_common_centroid(sizes, bias, centre, sides):
+    row = row_of(bias, centre)
+    assert [slot.instance for slot in row.slots] == ["", sides, centre, sides, ""]
+    assert row.slots[1] == row.slots[3]
+    check_dummies(row, sizes.bias.parts["wide"], "vss")
+
+
+def test_pfet_mirror_interdigitated(sizes, bias):
+    row = row_of(bias, "MP1")
+    names = [slot.instance for slot in row.slots]
+    start = names.index("MP1") - 1
+    count = 2 * sizes.bias.parts["mirror"].fingers
+    group = row.slots[start:start + count + 2]
+    assert [slot.instance for slot in group[1:-1]] == ["MP1", "MP2"] * (count // 2)
+    assert [terminals(slot) for slot in (group[0], group[-1])] == [("vdd",) * 3] * 2
+
+
+def test_bias_pfet_rows_on_top(bias):
+    wells = [row.well for row in bias]
+    assert wells == sorted(wells)
+    for row in bias:
+        if isinstance(row, drawing.Row):
+            assert {slot.device.model[:4] for slot in row.slots} == {"pfet" if row.well else "nfet"}
 
 
 # device list
 
-def test_device_list_names_each_variant_once(tmp_path):
+def test_device_list_names_each_variant_once(tmp_path, sizes, rows):
     path = tmp_path / "layout" / "devices.txt"
-    place.write_device_list(place.read_sizes(SIZES), path)
+    place.write_device_list(sizes, path)
     lines = path.read_text().splitlines()
-    assert len(lines) == len(set(lines))
-    assert sorted(lines) == sorted([
-        "mos nfet_lvt_w4_l1_nf1 nfet_01v8_lvt 4 1 1",
-        "mos nfet_lvt_w4_l1p5_nf1 nfet_01v8_lvt 4 1.5 1",
-        "mos nfet_lvt_w4_l1p5_nf3 nfet_01v8_lvt 4 1.5 3",
+    names = [line.split()[1] for line in lines]
+    assert len(names) == len(set(names))
+    drawn = {cell.name for cell_rows in rows.values() for row in cell_rows for cell in drawing.row_cells(row)}
+    assert set(names) == drawn | {"ptap", "ntap"}
+    assert {
+        "mos nfet_lvt_w4_l4_nf8 nfet_01v8_lvt 4 4 8",
         "mos pfet_lvt_w2_l1_nf1 pfet_01v8_lvt 2 1 1",
-        "mos nfet_lvt_w4_l1_nf2 nfet_01v8_lvt 4 1 2",
-        "mos nfet_lvt_w4_l1p5_nf6 nfet_01v8_lvt 4 1.5 6",
+        "res res_high_po_1p41_l34p02 res_high_po_1p41 1.41 34.02",
+        "res res_xhigh_po_0p35_l40 res_xhigh_po_0p35 0.35 40",
         "tap ptap p",
         "tap ntap n",
-    ])
+    } <= set(lines)
 
 
 def test_device_name():
-    assert place.device_name("nfet_01v8_lvt", 0.42, 0.35, 2) == "nfet_lvt_w0p42_l0p35_nf2"
+    assert drawing.device_name("nfet_01v8_lvt", 0.42, 0.35, 2) == "nfet_lvt_w0p42_l0p35_nf2"
 
 
 def rename_part(raw):
@@ -153,6 +260,7 @@ def add_part(raw):
     pytest.param(add_part, r"ota_gm1\.cascode: is not one of", id="unknown-part"),
     pytest.param(lambda raw: raw["ota_gm2"]["tail"].pop("fingers"), r"ota_gm2\.tail\.fingers: is missing",
                  id="missing-key"),
+    pytest.param(lambda raw: raw.pop("bias_gm", None), r"has no \[bias_gm\] table", id="missing-bias"),
 ])
 def test_bad_sizes_exit(tmp_path, edit, message):
     with pytest.raises(SystemExit, match=message):

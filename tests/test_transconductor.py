@@ -1,4 +1,6 @@
 import math
+import os
+import re
 import tomllib
 from dataclasses import replace
 from pathlib import Path
@@ -199,7 +201,10 @@ def test_gm_at_vcm_is_the_target_at_tt(designed, section_b):
 
 def test_committed_sizes_are_the_design(designed):
     text = emit.sizes_text(designed, "specs/gmc_lpf.toml")
-    assert text == (ROOT / "design" / "gmc_lpf.sizes.toml").read_text()
+    committed = (ROOT / "design" / "gmc_lpf.sizes.toml").read_text()
+    # the transconductors come first, and the bias core after them is held by the bias tests
+    assert committed.startswith(text)
+    assert committed[len(text):].lstrip().startswith("# The bias core")
     sizes = emit.read_sizes(ROOT / "design" / "gmc_lpf.sizes.toml")
     assert sizes.vcm_v == pytest.approx(designed.vcm_v, abs=5e-4)
 
@@ -279,3 +284,58 @@ def test_thermal_noise_against_the_design_review_figure(designed):
 ])
 def test_excess_phase_of_doublet_and_transit(frequency, pole, transit, expected):
     assert transconductor.excess_phase(frequency, pole, transit) == pytest.approx(expected, abs=1e-9)
+
+
+# tail matching
+
+KIT_MODELS = Path("sky130A") / "libs.tech" / "combined" / "continuous" / "models_global.spice"
+
+
+def test_threshold_mismatch_is_the_kit_value():
+    root = os.environ.get("PDK_ROOT")
+    if not root or not (Path(root) / KIT_MODELS).is_file():
+        pytest.fail(f"the kit's {KIT_MODELS} is missing under PDK_ROOT")
+    text = (Path(root) / KIT_MODELS).read_text()
+    found = re.search(r"sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt\s*=\s*([0-9.eE+-]+)", text)
+    assert found, "the kit names no threshold mismatch of nfet_01v8_lvt"
+    assert transconductor.NFET_VTH_MISMATCH_V_UM == float(found.group(1))
+
+
+def test_tail_ratio_sigma_against_hand_calculation(designed, tables):
+    """Pelgrom's law for two tails of area A and 2A: sigma = (gm/Id) A_vt sqrt(1/A + 1/2A)."""
+    tail = designed.cells[0].parts["tail"]
+    current = designed.finger_current_ua * 1e-6
+    nfet = tables["nfet_01v8_lvt"]
+    gate = nfet.gate_voltage(*transconductor.NOMINAL, tail.l_um, current, nfet.saturation_vds)
+    point = nfet.point(*transconductor.NOMINAL, tail.l_um, gate, nfet.saturation_vds)
+    area = tail.w_um * tail.l_um * tail.fingers
+    hand = point.gm / point.id * 5.456e-3 * math.sqrt(1 / area + 1 / (2 * area))
+    assert transconductor.tail_ratio_sigma(tables, tail, current, 2) == pytest.approx(hand, rel=1e-6)
+    quadrupled = replace(tail, fingers=4 * tail.fingers)
+    assert transconductor.tail_ratio_sigma(tables, quadrupled, current, 2) == pytest.approx(hand / 2, rel=1e-6)
+
+
+def test_design_tail_meets_the_matching_budget(designed, tables):
+    tail = designed.cells[0].parts["tail"]
+    sigma = transconductor.tail_ratio_sigma(tables, tail, designed.finger_current_ua * 1e-6, 2)
+    assert sigma <= BUDGET.tail_ratio_sigma_max
+
+
+def placed(designed):
+    cell = designed.cells[0]
+    return dict(cell.parts), designed.finger_current_ua * 1e-6, designed.vcm_v, 0.0
+
+
+def test_matched_tail_keeps_the_design_tail_at_its_own_sigma(designed, tables):
+    """With the budget just above the design tail's sigma the search still stops at the design tail."""
+    tail = designed.cells[0].parts["tail"]
+    sigma = transconductor.tail_ratio_sigma(tables, tail, designed.finger_current_ua * 1e-6, 2)
+    budget = replace(BUDGET, tail_ratio_sigma_max=sigma * (1 + PAST))
+    parts = transconductor._matched_tail(tables, placed(designed), designed.cells[0].gm_us * 1e-6, 1.2, budget, 2)[0]
+    assert parts["tail"] == tail
+
+
+def test_matched_tail_out_of_reach_is_refused(designed, tables):
+    budget = replace(BUDGET, tail_ratio_sigma_max=1e-4)
+    with pytest.raises(SpecificationError, match="^tail ratio: no tail of up to"):
+        transconductor._matched_tail(tables, placed(designed), designed.cells[0].gm_us * 1e-6, 1.2, budget, 2)

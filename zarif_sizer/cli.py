@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import emit, transconductor
+from . import bias as bias_core, emit, transconductor
 from .amplitude import check_band, check_test_signal, max_input_amplitude, node_windows, peak_magnitude, window_bound
 from .errors import SpecificationError, require_positive
 from .prototype import APPROXIMATIONS, COEFFICIENTS, KINDS, Biquad, design
@@ -22,6 +22,10 @@ def size(specification_path, out_dir):
     sizing = section.size(biquad, spec.c1_f, spec.c2_f)
     network = section.network(sizing)
     design = transconductor.design(sizing.gm, biquad.f0, sizing, spec.vdd_v)
+    bias = bias_core.design(design, spec.vdd_v)
+    problems = bias_core.verify(bias)
+    if problems:
+        raise SpecificationError("bias core", "; ".join(problems))
     budget = transconductor.Budget()
     nominal = transconductor.NOMINAL
 
@@ -91,15 +95,33 @@ def size(specification_path, out_dir):
               f"({signal.window.value * 1e3:.4g} mV) and {spec.margin:g} times inside the tail-current bound "
               f"({signal.current.value * 1e3:.4g} mV)."]
 
+    lines += _bias_lines(bias)
+
     out = Path(out_dir)
     out.mkdir(parents=True, exist_ok=True)
-    written = {f"{spec.name}.sizes.toml": emit.sizes_text(design, specification_path),
+    written = {f"{spec.name}.sizes.toml": emit.sizes_text(design, specification_path, bias.sizes),
                f"{spec.name}.predicted.toml": emit.predicted_text(design, specification_path, transconductor.CORNERS,
-                                                                  transconductor.TEMPERATURES_C),
+                                                                  transconductor.TEMPERATURES_C, bias,
+                                                                  bias_core.CORNERS),
                f"{spec.name}.md": "\n".join(lines) + "\n"}
     for name, text in written.items():
         (out / name).write_text(text)
     return written[f"{spec.name}.md"]
+
+
+def _bias_lines(bias):
+    sizes = bias.sizes
+    lines = ["", f"Bias core {emit.BIAS_CELL}: K = {bias.ratio}, string {sizes.resistance_ohm / 1e3:.4g} kOhm at code "
+             f"{sizes.nominal_code} with a {sizes.lsb_ohm:.4g} Ohm least segment, gm against R to the power of "
+             f"-{bias.exponent:.3g}.", "",
+             "| corner | core current (uA) | gm R | gm1 (uS) | gm2 (uS) | gm1 drift | code 0 | code 63 | largest step "
+             "| bias supply (uA) |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    for (corner, temperature), item in bias.figures.items():
+        lines.append(f"| {corner}, {temperature:g} C | {item.core_current_ua:.3g} | {item.gm_r:.3f} | {item.gm1_us:.4g} "
+                     f"| {item.gm2_us:.4g} | {bias.drift[corner, temperature]:.4f} | {item.least_code_ratio:.3f} "
+                     f"| {item.greatest_code_ratio:.3f} | {item.largest_step:.2%} | {item.supply_current_ua:.3g} |")
+    return lines
 
 
 def _escaped(text):

@@ -27,11 +27,33 @@ class Part:
 
 
 @dataclass(frozen=True)
+class Resistor:
+    model: str
+    w_um: float
+    l_um: float
+
+
+@dataclass(frozen=True)
+class Bias:
+    parts: dict
+    fixed: tuple
+    bits: tuple
+    divider: Resistor
+    divider_upper: int
+    divider_lower: int
+    isolation: Resistor
+    nominal_code: int
+    resistance_ohm: float
+    lsb_ohm: float
+
+
+@dataclass(frozen=True)
 class Sizes:
     cells: dict
     gm_us: dict
     finger_current_ua: float
     vcm_v: float
+    bias: Bias = None
 
 
 def read_sizes(path):
@@ -52,19 +74,21 @@ def read_sizes(path):
         raise SpecificationError("bias", f"no [bias] table in {path}")
     values = {key: require_positive(f"bias.{key}", bias.get(key)) for key in ("finger_current_ua", "vcm_v")}
     _check_doubling(cells)
-    return Sizes(cells, gm_us, values["finger_current_ua"], values["vcm_v"])
+    core = _bias(raw.get(BIAS_CELL), path) if BIAS_CELL in raw else None
+    return Sizes(cells, gm_us, values["finger_current_ua"], values["vcm_v"], core)
 
 
-def _part(table, cell, part):
+def _part(table, cell, part, models=PART_MODELS):
     entry = table.get(part)
     if not isinstance(entry, dict):
         raise SpecificationError(f"{cell}.{part}", "is missing")
-    for key in ("model", "w_um", "l_um", "fingers"):
+    _known_keys(f"{cell}.{part}", entry, PART_KEYS)
+    for key in PART_KEYS:
         if key not in entry:
             raise SpecificationError(f"{cell}.{part}.{key}", "is missing")
     model, w, length, fingers = entry["model"], entry["w_um"], entry["l_um"], entry["fingers"]
-    if model != PART_MODELS[part]:
-        raise SpecificationError(f"{cell}.{part}.model", f"{model!r} is not {PART_MODELS[part]}, the model of the {part}")
+    if model != models[part]:
+        raise SpecificationError(f"{cell}.{part}.model", f"{model!r} is not {models[part]}, the model of the {part}")
     if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
         raise SpecificationError(f"{cell}.{part}.fingers", "must be a positive whole number")
     w = require_finite(f"{cell}.{part}.w_um", w)
@@ -76,6 +100,15 @@ def _part(table, cell, part):
     return Part(model, float(w), float(length), fingers)
 
 
+PART_KEYS = ("model", "w_um", "l_um", "fingers")
+
+
+def _known_keys(quantity, table, known):
+    for key in table:
+        if key not in known:
+            raise SpecificationError(f"{quantity}.{key}", f"is not one of {', '.join(sorted(known))}")
+
+
 def _check_doubling(cells):
     one, two = cells["ota_gm1"], cells["ota_gm2"]
     for part in OTA_PARTS:
@@ -83,6 +116,146 @@ def _check_doubling(cells):
         if (a.model, a.w_um, a.l_um) != (b.model, b.w_um, b.l_um) or b.fingers != 2 * a.fingers:
             raise SpecificationError(
                 f"ota_gm2.{part}", f"must repeat ota_gm1.{part} with twice the fingers ({a.fingers} against {b.fingers})")
+
+
+BIAS_CELL = "bias_gm"
+TRIM_BITS = 6
+BIAS_PINS = (("vbn1", "opin"), ("vbn2", "opin"), (f"trim[{TRIM_BITS - 1}:0]", "ipin"), ("vdd", "iopin"),
+             ("vss", "iopin"))
+NFET, PFET = "nfet_01v8_lvt", "pfet_01v8_lvt"
+BIAS_PART_MODELS = {
+    "core": NFET, "wide": NFET, "level": NFET, "mirror": PFET, "level_feed": PFET, "reference_feed": PFET,
+    "reference": NFET, "reference_cascode": NFET, "switch": NFET, "startup_sense": PFET, "startup_pull": NFET,
+    "startup_hold": NFET, "inverter_p": PFET, "inverter_n": NFET, "hold_cap_n": NFET, "hold_cap_p": PFET,
+}
+CORE_RESISTOR = "res_high_po_1p41"
+DIVIDER_RESISTOR = "res_xhigh_po_0p35"
+RESISTOR_WIDTHS_UM = {CORE_RESISTOR: 1.41, DIVIDER_RESISTOR: 0.35}
+BIAS_KEYS = {"nominal_code", "resistance_ohm", "lsb_ohm", "resistor", "divider", "isolation", *BIAS_PART_MODELS}
+
+
+def _integer(quantity, value, least):
+    if isinstance(value, bool) or not isinstance(value, int) or value < least:
+        raise SpecificationError(quantity, f"must be a whole number of at least {least}")
+    return value
+
+
+def _resistor(quantity, entry, model, length):
+    if entry.get("model") != model:
+        raise SpecificationError(f"{quantity}.model", f"{entry.get('model')!r} is not {model}")
+    width = require_finite(f"{quantity}.w_um", entry.get("w_um"))
+    if abs(width - RESISTOR_WIDTHS_UM[model]) > 1e-9:
+        raise SpecificationError(f"{quantity}.w_um", f"must be {RESISTOR_WIDTHS_UM[model]:g}, the width of {model}")
+    return Resistor(model, width, _length(quantity, length))
+
+
+def _length(quantity, value):
+    length = require_positive(f"{quantity}.l_um", value)
+    if length < MINIMUM_RESISTOR_LENGTH_UM:
+        raise SpecificationError(f"{quantity}.l_um", f"must be at least {MINIMUM_RESISTOR_LENGTH_UM}")
+    return length
+
+
+# Magic's res_high_po generator draws a body shorter than this that the kit's rules refuse
+MINIMUM_RESISTOR_LENGTH_UM = 0.6
+
+
+def _pieces(quantity, entry, key):
+    values = entry.get(key)
+    if not isinstance(values, list) or not values:
+        raise SpecificationError(f"{quantity}.{key}", "must be a list of piece lengths (um)")
+    return tuple(_length(f"{quantity}.{key}[{index}]", value) for index, value in enumerate(values))
+
+
+def _bias(table, path):
+    if not isinstance(table, dict):
+        raise SpecificationError(BIAS_CELL, f"is not a table in {path}")
+    _known_keys(BIAS_CELL, table, BIAS_KEYS)
+    parts = {part: _part(table, BIAS_CELL, part, BIAS_PART_MODELS) for part in BIAS_PART_MODELS}
+    for key in ("resistor", "divider", "isolation"):
+        if not isinstance(table.get(key), dict):
+            raise SpecificationError(f"{BIAS_CELL}.{key}", "is missing")
+    resistor = table["resistor"]
+    width = _resistor(f"{BIAS_CELL}.resistor", dict(resistor, l_um=1.0), CORE_RESISTOR, 1.0)
+    fixed = tuple(Resistor(width.model, width.w_um, length)
+                  for length in _pieces(f"{BIAS_CELL}.resistor", resistor, "fixed_um"))
+    bits = tuple(tuple(Resistor(width.model, width.w_um, length)
+                       for length in _pieces(f"{BIAS_CELL}.resistor", resistor, f"bit{bit}_um"))
+                 for bit in range(TRIM_BITS))
+    _known_keys(f"{BIAS_CELL}.resistor", resistor,
+                {"model", "w_um", "fixed_um", *(f"bit{bit}_um" for bit in range(TRIM_BITS))})
+    divider = table["divider"]
+    _known_keys(f"{BIAS_CELL}.divider", divider, ("model", "w_um", "l_um", "upper", "lower"))
+    unit = _resistor(f"{BIAS_CELL}.divider", divider, DIVIDER_RESISTOR, divider.get("l_um"))
+    upper = _integer(f"{BIAS_CELL}.divider.upper", divider.get("upper"), 1)
+    lower = _integer(f"{BIAS_CELL}.divider.lower", divider.get("lower"), 1)
+    isolation = table["isolation"]
+    _known_keys(f"{BIAS_CELL}.isolation", isolation, ("model", "w_um", "l_um"))
+    isolation = _resistor(f"{BIAS_CELL}.isolation", isolation, CORE_RESISTOR, isolation.get("l_um"))
+    code = _integer(f"{BIAS_CELL}.nominal_code", table.get("nominal_code"), 0)
+    if code >= 2 ** TRIM_BITS:
+        raise SpecificationError(f"{BIAS_CELL}.nominal_code", f"{code} is past the greatest code {2 ** TRIM_BITS - 1}")
+    return Bias(parts, fixed, bits, unit, upper, lower, isolation, code,
+                require_positive(f"{BIAS_CELL}.resistance_ohm", table.get("resistance_ohm")),
+                require_positive(f"{BIAS_CELL}.lsb_ohm", table.get("lsb_ohm")))
+
+
+def trim_node(bit):
+    """The string node above the segment of `bit`; the segment of bit 0 ends on vss."""
+    return "vss" if bit < 0 else f"r{bit + 1}"
+
+
+def bias_transistors(bias):
+    """Every transistor of bias_gm as (name, part, drain, gate, source, bulk)."""
+    p = bias.parts
+    devices = [
+        # pfet mirror: the diode on the wide side, its copies into the core, the level and the reference
+        ("MP1", p["mirror"], "x", "y", "vdd", "vdd"),
+        ("MP2", p["mirror"], "y", "y", "vdd", "vdd"),
+        ("MP3", p["level_feed"], "vc", "y", "vdd", "vdd"),
+        ("MP4", p["reference_feed"], "vbn", "y", "vdd", "vdd"),
+        # core: MN1 and MN2 under cascodes of the same ratio, so that both see the same drain voltage
+        ("MC1", p["core"], "x", "vc", "a", "vss"),
+        ("MN1", p["core"], "a", "x", "vss", "vss"),
+        ("MC2", p["wide"], "y", "vc", "b", "vss"),
+        ("MN2", p["wide"], "b", "x", "s", "vss"),
+        ("MV", p["level"], "vc", "vc", "vss", "vss"),
+        # reference: a tail replica under a pair replica whose gate sits at the divided VCM
+        ("MRC", p["reference_cascode"], "vbn", "vce", "e", "vss"),
+        ("MR", p["reference"], "e", "vbn", "vss", "vss"),
+    ]
+    devices += [(f"MS{bit}", p["switch"], trim_node(bit), f"trim[{bit}]", trim_node(bit - 1), "vss")
+                for bit in range(TRIM_BITS)]
+    devices += [
+        # start-up latch: set at power-up by the hold capacitors, released once the sense copy conducts
+        ("MQ", p["startup_sense"], "q", "y", "vdd", "vdd"),
+        ("MIP", p["inverter_p"], "z", "q", "vdd", "vdd"),
+        ("MIN", p["inverter_n"], "z", "q", "vss", "vss"),
+        ("MH", p["startup_hold"], "q", "z", "vss", "vss"),
+        ("MU", p["startup_pull"], "y", "z", "vss", "vss"),
+        ("MCQ", p["hold_cap_n"], "vss", "q", "vss", "vss"),
+        ("MCZ", p["hold_cap_p"], "vdd", "z", "vdd", "vdd"),
+    ]
+    return devices
+
+
+def bias_resistors(bias):
+    """Every resistor of bias_gm as (name, resistor, plus, minus, body): the trimmed core string from s to vss,
+    the VCM divider and the two isolation resistors."""
+    resistors = []
+    chain = [("RF", bias.fixed, "s", trim_node(TRIM_BITS - 1))]
+    chain += [(f"RB{bit}_", bias.bits[bit], trim_node(bit), trim_node(bit - 1)) for bit in reversed(range(TRIM_BITS))]
+    for prefix, pieces, top, bottom in chain:
+        for index, piece in enumerate(pieces):
+            upper = top if index == 0 else f"{prefix.lower()}{index}"
+            lower = bottom if index == len(pieces) - 1 else f"{prefix.lower()}{index + 1}"
+            resistors.append((f"{prefix}{index + 1}", piece, upper, lower, "vss"))
+    count = bias.divider_upper + bias.divider_lower
+    nodes = ["vdd"] + [f"d{index}" for index in range(1, count)] + ["vss"]
+    nodes[bias.divider_upper] = "vce"
+    resistors += [(f"RD{index + 1}", bias.divider, nodes[index], nodes[index + 1], "vss") for index in range(count)]
+    resistors += [("RI1", bias.isolation, "vbn", "vbn1", "vss"), ("RI2", bias.isolation, "vbn", "vbn2", "vss")]
+    return resistors
 
 
 def ota_devices(parts):
@@ -101,42 +274,81 @@ def _number(value):
     return f"{value:g}"
 
 
-def ota_schematic(parts):
-    lines = [
-        "v {xschem version=3.4.5 file_version=1.2}",
-        "G {}",
-        "K {}",
-        "V {}",
-        "S {}",
-        "E {}",
-        f"T {{{GENERATED}}} -200 -320 0 0 0.3 0.3 {{}}",
-    ]
-    for index, (pin, symbol) in enumerate(OTA_PINS):
+# pin points of the kit's symbols, unrotated and unflipped
+MOS_PINS = {"n": (("D", 20, -30), ("G", -20, 0), ("S", 20, 30), ("B", 20, 0)),
+            "p": (("D", 20, 30), ("G", -20, 0), ("S", 20, -30), ("B", 20, 0))}
+RESISTOR_PINS = (("P", 0, -30), ("M", 0, 30), ("B", -20, 0))
+
+
+def _header(pins):
+    lines = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}",
+             f"T {{{GENERATED}}} -200 -320 0 0 0.3 0.3 {{}}"]
+    for index, (pin, symbol) in enumerate(pins):
         lines.append(f"C {{{symbol}.sym}} -200 {-200 + 40 * index} 0 0 {{name=p{index + 1} lab={pin}}}")
+    return lines
+
+
+def _mos(lines, label, name, part, nets, x, y, flip):
+    symbol = "sky130_fd_pr/" + part.model + ".sym"
+    attributes = (f"name={name} L={_number(part.l_um)} W={_number(part.total_width_um)} "
+                  f"nf={part.fingers} mult=1 model={part.model} spiceprefix=X")
+    lines.append(f"C {{{symbol}}} {x} {y} 0 {flip} {{{attributes}}}")
+    side = -1 if flip else 1
+    for pin, dx, dy in MOS_PINS[part.model[0]]:
+        dx *= side
+        label += 1
+        lines.append(f"C {{lab_pin.sym}} {x + dx} {y + dy} 0 {1 if dx * side > 0 else 0} "
+                     f"{{name=l{label} lab={nets[pin]}}}")
+    return label
+
+
+def _resistor_symbol(lines, label, name, resistor, nets, x, y):
+    attributes = f"name={name} L={_number(resistor.l_um)} model={resistor.model} spiceprefix=X mult=1"
+    lines.append(f"C {{sky130_fd_pr/{resistor.model}.sym}} {x} {y} 0 0 {{{attributes}}}")
+    for pin, dx, dy in RESISTOR_PINS:
+        label += 1
+        lines.append(f"C {{lab_pin.sym}} {x + dx} {y + dy} 0 {1 if dx >= 0 else 0} {{name=l{label} lab={nets[pin]}}}")
+    return label
+
+
+def ota_schematic(parts):
+    lines = _header(OTA_PINS)
     places = {"M1": (0, 0, 0), "M2": (300, 0, 1), "M3": (0, -200, 0), "M4": (300, -200, 1), "M5": (150, 200, 0)}
     label = 0
     for name, part, drain, gate, source, bulk in ota_devices(parts):
         x, y, flip = places[name]
-        symbol = "sky130_fd_pr/" + part.model + ".sym"
-        attributes = (f"name={name} L={_number(part.l_um)} W={_number(part.total_width_um)} "
-                      f"nf={part.fingers} mult=1 model={part.model} spiceprefix=X")
-        lines.append(f"C {{{symbol}}} {x} {y} 0 {flip} {{{attributes}}}")
-        side = -1 if flip else 1
-        drain_y, source_y = (-30, 30) if part.model.startswith("n") else (30, -30)
-        for dx, dy, net in ((20 * side, drain_y, drain), (-20 * side, 0, gate), (20 * side, source_y, source), (20 * side, 0, bulk)):
-            label += 1
-            lines.append(f"C {{lab_pin.sym}} {x + dx} {y + dy} 0 {1 if dx * side > 0 else 0} {{name=l{label} lab={net}}}")
+        label = _mos(lines, label, name, part, {"D": drain, "G": gate, "S": source, "B": bulk}, x, y, flip)
+    return "\n".join(lines) + "\n"
+
+
+BIAS_COLUMNS = 8
+
+
+def bias_schematic(bias):
+    lines = _header(BIAS_PINS)
+    label = 0
+    for index, (name, part, drain, gate, source, bulk) in enumerate(bias_transistors(bias)):
+        x, y = 200 * (index % BIAS_COLUMNS), 200 * (index // BIAS_COLUMNS)
+        label = _mos(lines, label, name, part, {"D": drain, "G": gate, "S": source, "B": bulk}, x, y, 0)
+    top = 200 * (-(-len(bias_transistors(bias)) // BIAS_COLUMNS)) + 100
+    for index, (name, resistor, plus, minus, body) in enumerate(bias_resistors(bias)):
+        x, y = 150 * (index % BIAS_COLUMNS), top + 150 * (index // BIAS_COLUMNS)
+        label = _resistor_symbol(lines, label, name, resistor, {"P": plus, "M": minus, "B": body}, x, y)
     return "\n".join(lines) + "\n"
 
 
 def write_schematics(sizes_path, out_dir):
-    cells = read_sizes(sizes_path).cells
+    sizes = read_sizes(sizes_path)
     out = Path(out_dir)
     out.mkdir(parents=True, exist_ok=True)
     written = []
     for cell in OTA_CELLS:
         path = out / f"{cell}.sch"
-        path.write_text(ota_schematic(cells[cell]))
+        path.write_text(ota_schematic(sizes.cells[cell]))
+        written.append(path)
+    if sizes.bias is not None:
+        path = out / f"{BIAS_CELL}.sch"
+        path.write_text(bias_schematic(sizes.bias))
         written.append(path)
     return written
 
@@ -149,7 +361,7 @@ def _toml_number(value, digits=4):
     return f"{value:.{digits}g}"
 
 
-def sizes_text(design, specification):
+def sizes_text(design, specification, bias=None):
     lines = [f"# Transconductor sizes of the filter. {SIZES_NOTE.format(specification=specification)}",
              "# The schematics and the layout are made from this file, and a test holds the bench bias to it.",
              "# w_um is the width of one finger and fingers counts the fingers of one device.", ""]
@@ -163,7 +375,37 @@ def sizes_text(design, specification):
               "# and every OTA input and output sits at vcm_v.",
               "[bias]", f"finger_current_ua = {_toml_number(design.finger_current_ua)}",
               f"vcm_v = {_toml_number(design.vcm_v)}", ""]
+    if bias is not None:
+        lines += _bias_text(bias)
     return "\n".join(lines)
+
+
+def _bias_text(bias):
+    lines = ["# The bias core: the resistor string runs from the source of the wide device through the fixed",
+             "# pieces and the segments of bit 5 down to bit 0 to vss. resistance_ohm is the string at the",
+             "# nominal code at tt, 27 C, and a set trim bit shorts its segment.",
+             f"[{BIAS_CELL}]", f"nominal_code = {bias.nominal_code}",
+             f"resistance_ohm = {_toml_number(bias.resistance_ohm, 6)}", f"lsb_ohm = {_toml_number(bias.lsb_ohm, 6)}",
+             ""]
+    for name in BIAS_PART_MODELS:
+        device = bias.parts[name]
+        lines += [f"[{BIAS_CELL}.{name}]", f'model = "{device.model}"', f"w_um = {_number(device.w_um)}",
+                  f"l_um = {_number(device.l_um)}", f"fingers = {device.fingers}", ""]
+
+    def pieces(values):
+        return "[" + ", ".join(_number(piece.l_um) for piece in values) + "]"
+
+    resistor = bias.fixed[0]
+    lines += [f"[{BIAS_CELL}.resistor]", f'model = "{resistor.model}"', f"w_um = {_number(resistor.w_um)}",
+              f"fixed_um = {pieces(bias.fixed)}"]
+    lines += [f"bit{bit}_um = {pieces(bias.bits[bit])}" for bit in range(TRIM_BITS)]
+    lines += ["", "# VCM divider of equal units: upper units from vdd to vce, lower units from vce to vss",
+              f"[{BIAS_CELL}.divider]", f'model = "{bias.divider.model}"', f"w_um = {_number(bias.divider.w_um)}",
+              f"l_um = {_number(bias.divider.l_um)}", f"upper = {bias.divider_upper}",
+              f"lower = {bias.divider_lower}", "",
+              f"[{BIAS_CELL}.isolation]", f'model = "{bias.isolation.model}"',
+              f"w_um = {_number(bias.isolation.w_um)}", f"l_um = {_number(bias.isolation.l_um)}", ""]
+    return lines
 
 
 PREDICTED_FIGURES = (
@@ -172,7 +414,13 @@ PREDICTED_FIGURES = (
     ("noise_1mhz_nv", 4), ("window_low_v", 4), ("window_high_v", 4))
 
 
-def predicted_text(design, specification, corners, temperatures):
+BIAS_FIGURES = (
+    ("core_current_ua", 4), ("gm_r", 4), ("resistance_kohm", 4), ("gm1_us", 4), ("gm2_us", 4),
+    ("reference_current_ua", 4), ("supply_current_ua", 4), ("core_vds_v", 4), ("reference_vds_v", 4),
+    ("tail_vds_v", 4), ("least_code_ratio", 4), ("greatest_code_ratio", 4), ("largest_step", 3), ("least_step", 3))
+
+
+def predicted_text(design, specification, corners, temperatures, bias=None, bias_corners=()):
     def row(values, digits):
         return "[" + ", ".join(_toml_number(value, digits) for value in values) + "]"
 
@@ -199,5 +447,18 @@ def predicted_text(design, specification, corners, temperatures):
             for name, digits in PREDICTED_FIGURES:
                 values = [getattr(design.figures[cell.name, corner, temperature], name) for temperature in temperatures]
                 lines.append(f"{name} = {row(values, digits)}")
+            lines.append("")
+    if bias is not None:
+        lines += ["# The bias core and both OTAs through it at the nominal code. Steps are relative changes of",
+                  "# gm of OTA1 between neighbouring codes, and the code ratios are gm at codes 0 and 63",
+                  "# over gm at the nominal code. The supply counts the core, its level and reference feeds.",
+                  f"[{BIAS_CELL}]", f"ratio = {bias.ratio}", f"exponent = {_toml_number(bias.exponent)}",
+                  f"nominal_code = {bias.sizes.nominal_code}", ""]
+        for corner in bias_corners:
+            lines.append(f"[{BIAS_CELL}.{corner}]")
+            for name, digits in BIAS_FIGURES:
+                values = [getattr(bias.figures[corner, temperature], name) for temperature in temperatures]
+                lines.append(f"{name} = {row(values, digits)}")
+            lines.append(f"gm1_drift = {row([bias.drift[corner, temperature] for temperature in temperatures], 4)}")
             lines.append("")
     return "\n".join(lines)

@@ -27,6 +27,8 @@ MIRROR_WIRING_F = 9.6e-15
 # the screen reads the mirror's output conductance here, for an output near 0.8 V
 SCREEN_VDS_V = 0.4
 BISECTIONS = 26
+# threshold mismatch of one nfet_01v8_lvt of 1 um2, sw_mm_vth0 of the kit's models_global
+NFET_VTH_MISMATCH_V_UM = 5.456e-3
 
 
 @dataclass(frozen=True)
@@ -50,6 +52,8 @@ class Budget:
     window_gm_fraction: float = 0.95
     # room kept beyond the spare for the error of the interpolated tables
     window_allowance_v: float = 0.01
+    # the tail ratio row allows 4 %, and 3.5 sigma keeps all 30 samples inside it in 98 % of draws
+    tail_ratio_sigma_max: float = 0.04 / 3.5
 
 
 @dataclass(frozen=True)
@@ -148,16 +152,23 @@ class Operating:
     pair_gm_over_id: np.ndarray
 
 
-def operate(tables, parts, finger_current, corner, temperature, vcm, vdd):
+def operate(tables, parts, finger_current, corner, temperature, vcm, vdd, reference_vds=None):
     """Solve one OTA at each input common mode in `vcm`, with its output held there and its tail
-    mirrored from one diode-connected tail finger that carries `finger_current`."""
+    mirrored from one tail finger that carries `finger_current`: a diode, or with `reference_vds` a
+    reference held at that drain voltage."""
     nfet, pfet = tables[NFET], tables[PFET]
     pair, mirror, tail = parts["pair"], parts["mirror"], parts["tail"]
     vcm = np.atleast_1d(np.asarray(vcm, dtype=float))
-    bias, bias_valid = Diode(nfet, corner, temperature, tail.l_um).voltage(finger_current)
-    if not bias_valid:
-        raise SpecificationError("finger current", f"{finger_current * 1e6:.3g} uA is outside the {NFET} table "
-                                 f"at {corner}, {temperature:g} C")
+    if reference_vds is None:
+        bias, bias_valid = Diode(nfet, corner, temperature, tail.l_um).voltage(finger_current)
+    else:
+        try:
+            bias, bias_valid = nfet.gate_voltage(corner, temperature, tail.l_um, finger_current, reference_vds), True
+        except devices.TableError:
+            bias_valid = False
+    if not np.all(bias_valid):
+        raise SpecificationError("finger current", f"{np.max(finger_current) * 1e6:.3g} uA is outside the {NFET} "
+                                 f"table at {corner}, {temperature:g} C")
     diode = Diode(pfet, corner, temperature, mirror.l_um)
 
     def branches(source):
@@ -467,6 +478,16 @@ def _place(tables, parts, gm_target, vdd, budget, start=0.75):
     return finger_current(tables, parts, gm_target, vcm, vdd), vcm, margin, corner
 
 
+def tail_ratio_sigma(tables, tail, finger_current, ratio):
+    """Relative sigma of the tail current ratio of OTA2 (ratio times the fingers) to OTA1 from threshold mismatch
+    alone, with gm/Id of one tail finger at tt, 27 C."""
+    nfet = tables[NFET]
+    gate = nfet.gate_voltage(*NOMINAL, tail.l_um, finger_current, nfet.saturation_vds)
+    point = nfet.point(*NOMINAL, tail.l_um, gate, nfet.saturation_vds)
+    area = tail.w_um * tail.l_um * tail.fingers
+    return float(point.gm / point.id) * NFET_VTH_MISMATCH_V_UM * math.sqrt(1 / area + 1 / (ratio * area))
+
+
 def _tail(tables, parts, gm_target, vdd, budget):
     """The tail of least gate area whose window holds VCM with its spare, tried in order of area, or the widest
     where no smaller one holds.
@@ -504,6 +525,43 @@ def _tail(tables, parts, gm_target, vdd, budget):
     return widest
 
 
+def _matched_tail(tables, placed, gm_target, vdd, budget, ratio):
+    """The tail with the fewest fingers that matches its OTA2 copy within the tail ratio budget and keeps the window,
+    with the pair and mirror of `placed` kept; returns (parts, finger current, VCM, margin)."""
+    nfet = tables[NFET]
+    parts, current = placed[0], placed[1]
+    tail_current = current * parts["tail"].fingers
+    lengths = [length for length in nfet.lengths_um if length >= budget.tail_length_min_um - 1e-9]
+    # the tail current hardly moves with the tail, so the sigma at the present current screens the trials
+    trials = []
+    for length in lengths:
+        for fingers in range(1, MAX_FINGERS + 1):
+            tail = Part(NFET, nfet.finger_width_um, length, fingers)
+            try:
+                sigma = tail_ratio_sigma(tables, tail, tail_current / fingers, ratio)
+            except devices.TableError:
+                continue
+            if sigma <= budget.tail_ratio_sigma_max:
+                # fewest fingers first, which takes the longest tail: the shortest rows and the least drain
+                # sensitivity
+                trials.append((fingers, length * fingers, length))
+                break
+    best = None
+    for fingers, _, length in sorted(trials):
+        trial = dict(parts, tail=Part(NFET, nfet.finger_width_um, length, fingers))
+        try:
+            current, vcm, margin, corner = _place(tables, trial, gm_target, vdd, budget)
+        except SpecificationError:
+            continue
+        sigma = tail_ratio_sigma(tables, trial["tail"], current, ratio)
+        if margin >= budget.window_allowance_v and sigma <= budget.tail_ratio_sigma_max:
+            return trial, current, vcm, margin
+        best = min(best or (sigma, length, fingers), (sigma, length, fingers))
+    where = "" if best is None else f"; the best, {best[2]} fingers at L = {best[1]:g} um, gives {best[0]:.2%}"
+    raise SpecificationError("tail ratio", f"no tail of up to {MAX_FINGERS} fingers keeps the window and matches "
+                             f"its OTA2 copy within {budget.tail_ratio_sigma_max:.2%} sigma{where}")
+
+
 def design(gm_targets, f0_hz, sizing: Sizing, vdd, tables=None, budget=Budget()):
     """Size the OTAs for the transconductances `gm_targets` (A/V, OTA k at index k - 1) from the device tables.
 
@@ -528,7 +586,11 @@ def design(gm_targets, f0_hz, sizing: Sizing, vdd, tables=None, budget=Budget())
             if shortfall is None or placed[1] > shortfall[0]:
                 shortfall = placed[1:]
             continue
-        parts, current, vcm, _ = placed
+        try:
+            parts, current, vcm, _ = _matched_tail(tables, placed, first, vdd, budget, gm_targets[1] / first)
+        except SpecificationError as error:
+            missed = missed or str(error)
+            continue
         cells = tuple(Cell(name, gm * 1e6, scale(parts, gm / first, name)) for name, gm in zip(OTA_CELLS, gm_targets))
         try:
             result = predict(tables, cells, current, vcm, vdd, f0_hz, sizing, budget)

@@ -1,0 +1,304 @@
+import re
+import shutil
+import subprocess
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from zarif_sizer import bias, devices, emit
+from zarif_sizer.errors import SpecificationError
+
+from test_ota_bench import kit_library
+
+ROOT = Path(__file__).resolve().parent.parent
+NETLIST = ROOT / "build" / "netlist" / "bias_gm.spice"
+VDD = 1.2
+NFET = "sky130_fd_pr__nfet_01v8_lvt"
+PORTS = ["vbn1", "vbn2", *(f"trim[{bit}]" for bit in reversed(range(emit.TRIM_BITS))), "vdd", "vss"]
+PRINTED = re.compile(r"^(\w+) = ([-+0-9.eE]+)$")
+BUDGET = bias.Budget()
+# just past a budget, relative
+STEP = 1e-3
+# a code error of a hundredth of a code either side of where the rounding turns over
+MARGIN = 0.01
+
+
+@pytest.fixture(scope="module")
+def passives():
+    return devices.load_passives()
+
+
+# sizing the bias core takes over a minute, so every test of the module shares one design
+@pytest.fixture(scope="module")
+def design(designed, tables, passives):
+    return bias.design(designed, VDD, tables, passives)
+
+
+# gm R of the core
+
+def test_inversion_limits_for_a_ratio_of_four():
+    assert bias.weak_inversion_gm_r(4) == pytest.approx(1.3863, abs=1e-4)
+    assert bias.strong_inversion_gm_r(4) == pytest.approx(1.0)
+    assert bias.weak_inversion_gm_r(1) == bias.strong_inversion_gm_r(1) == 0
+
+
+def test_predicted_gm_r_lies_between_the_inversion_limits(design):
+    weak, strong = bias.weak_inversion_gm_r(design.ratio), bias.strong_inversion_gm_r(design.ratio)
+    # ln K is the larger for every K above 1, since ln x > 1 - 1/x
+    assert weak > strong
+    assert set(design.figures) == {(corner, temperature) for corner in bias.CORNERS
+                                   for temperature in bias.TEMPERATURES_C}
+    for where, figures in design.figures.items():
+        assert strong < figures.gm_r < weak, where
+
+
+def check_netlist():
+    if not NETLIST.is_file():
+        pytest.fail(f"{NETLIST.relative_to(ROOT)} is missing; make netlists writes it")
+    lines = NETLIST.read_text().splitlines()
+    header = next((line.split() for line in lines if line.lower().startswith(".subckt bias_gm ")), None)
+    assert header, "the netlist has no bias_gm subcircuit"
+    assert header[2:] == PORTS
+    for device in ("XMN1", "XMN2"):
+        assert any(line.split()[:1] == [device] and NFET in line.split() for line in lines), \
+            f"the netlist has no {device} of {NFET}"
+
+
+def parameter(device, name):
+    return f"@m.xbias.x{device}.m{NFET}[{name}]"
+
+
+def operating_point_deck(library, code, temperature):
+    trims = "\n".join(f"vtrim{bit} trim{bit} 0 {VDD * ((code >> bit) & 1):g}" for bit in range(emit.TRIM_BITS))
+    ports = " ".join(f"trim{bit}" for bit in reversed(range(emit.TRIM_BITS)))
+    return f"""* bias_gm core at code {code}
+.lib {library} tt
+.temp {temperature:g}
+.include {NETLIST}
+vdd vdd 0 {VDD:g}
+{trims}
+xbias vbn1 vbn2 {ports} vdd 0 bias_gm
+.control
+set num_threads=1
+op
+let core_gm = {parameter("mn1", "gm")}
+let core_id = {parameter("mn1", "id")}
+let string_id = {parameter("mn2", "id")}
+let source_v = v(xbias.s)
+print core_gm core_id string_id source_v
+.endc
+.end
+"""
+
+
+def simulate(deck, folder, library):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    folder.mkdir()
+    (folder / "core.sp").write_text(deck)
+    shutil.copy(library.parent.parent / "ngspice" / "spinit", folder / ".spiceinit")
+    done = subprocess.run(["ngspice", "-b", "core.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
+    if done.returncode != 0:
+        pytest.fail(f"ngspice failed on the core deck: {done.stdout[-800:]}{done.stderr[-800:]}")
+    found = {}
+    for line in done.stdout.splitlines():
+        match = PRINTED.match(line.strip())
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def test_core_against_ngspice(design, tmp_path):
+    """gm R and the current of the core at the nominal code at tt, 27 C, against the kit's models."""
+    check_netlist()
+    library = kit_library()
+    deck = operating_point_deck(library, design.sizes.nominal_code, bias.NOMINAL[1])
+    found = simulate(deck, tmp_path / "op", library)
+    for name in ("core_gm", "core_id", "string_id", "source_v"):
+        assert name in found, f"the core deck printed no {name}"
+    predicted = design.figures[bias.NOMINAL]
+    # the string carries the current of the wide device, not that of MN1
+    gm_r = found["core_gm"] * found["source_v"] / found["string_id"]
+    # 5 % fails a factor of 2 and leaves room for the grid of the tables
+    assert gm_r == pytest.approx(predicted.gm_r, rel=0.05)
+    assert found["core_id"] * 1e6 == pytest.approx(predicted.core_current_ua, rel=0.05)
+
+
+# trim code
+
+def error_at(design, shift):
+    """The gm error whose code lies `shift` codes above the nominal code."""
+    sizes = design.sizes
+    return ((sizes.resistance_ohm - shift * sizes.lsb_ohm) / sizes.resistance_ohm) ** design.exponent - 1
+
+
+def test_zero_error_keeps_the_nominal_code(design):
+    assert bias.code_for(design, 0.0) == design.sizes.nominal_code
+
+
+@pytest.mark.parametrize("error", [0.05, 0.2])
+def test_gm_too_high_lowers_the_code(design, error):
+    assert bias.code_for(design, error) < design.sizes.nominal_code
+
+
+@pytest.mark.parametrize("error", [-0.05, -0.2])
+def test_gm_too_low_raises_the_code(design, error):
+    assert bias.code_for(design, error) > design.sizes.nominal_code
+
+
+@pytest.mark.parametrize("shift", [-3, -1, 1, 5])
+def test_code_follows_the_error(design, shift):
+    assert bias.code_for(design, error_at(design, shift)) == design.sizes.nominal_code + shift
+
+
+def code_ends(design):
+    """The code shifts at which the rounding leaves codes 0 and 63."""
+    nominal = design.sizes.nominal_code
+    return -nominal - 0.5, bias.CODES - 1 - nominal + 0.5
+
+
+def test_errors_just_inside_the_range_give_its_ends(design):
+    low, high = code_ends(design)
+    assert bias.code_for(design, error_at(design, low + MARGIN)) == 0
+    assert bias.code_for(design, error_at(design, high - MARGIN)) == bias.CODES - 1
+
+
+@pytest.mark.parametrize("end", [0, 1], ids=["below-0", "above-63"])
+def test_errors_past_the_range_are_refused(design, end):
+    low, high = code_ends(design)
+    shift = (low - MARGIN, high + MARGIN)[end]
+    with pytest.raises(SpecificationError, match=f"^gm error: .*the codes 0 to {bias.CODES - 1}$"):
+        bias.code_for(design, error_at(design, shift))
+
+
+# budgets
+
+def one_corner(design, where=bias.NOMINAL, **changes):
+    return {where: replace(design.figures[bias.NOMINAL], **changes)}
+
+
+PAST = [
+    pytest.param("least_code_ratio", BUDGET.gm_low * (1 + STEP),
+                 f"gm at code 0 is .* of nominal, above {BUDGET.gm_low:g}", id="least-ratio"),
+    pytest.param("greatest_code_ratio", BUDGET.gm_high * (1 - STEP),
+                 f"gm at code {bias.CODES - 1} is .* of nominal, below {BUDGET.gm_high:g}", id="greatest-ratio"),
+    pytest.param("largest_step", BUDGET.step_max * (1 + STEP),
+                 f"the largest trim step is .*, above {BUDGET.step_max:.0%}", id="largest-step"),
+    pytest.param("core_vds_v", BUDGET.core_vds_min_v * (1 - STEP),
+                 f"the core devices see .* mV of drain voltage, below {BUDGET.core_vds_min_v * 1e3:.0f} mV",
+                 id="core-vds"),
+    pytest.param("least_step", 0.0, "gm does not rise at every code", id="least-step-0"),
+    pytest.param("least_step", -STEP, "gm does not rise at every code", id="least-step-negative"),
+]
+
+
+def test_design_meets_its_budgets(design):
+    assert bias.verify(design, BUDGET) == []
+
+
+@pytest.mark.parametrize("figure, value, message", PAST)
+def test_budget_just_missed(design, figure, value, message):
+    problems = bias.verify(replace(design, figures=one_corner(design, **{figure: value})), BUDGET)
+    assert len(problems) == 1, problems
+    assert re.match(f"^tt, 27 C: {message}", problems[0]), problems[0]
+
+
+@pytest.mark.parametrize("figure, value", [
+    pytest.param("least_code_ratio", BUDGET.gm_low * (1 - STEP), id="least-ratio"),
+    pytest.param("least_code_ratio", BUDGET.gm_low, id="least-ratio-at"),
+    pytest.param("greatest_code_ratio", BUDGET.gm_high * (1 + STEP), id="greatest-ratio"),
+    pytest.param("greatest_code_ratio", BUDGET.gm_high, id="greatest-ratio-at"),
+    pytest.param("largest_step", BUDGET.step_max * (1 - STEP), id="largest-step"),
+    pytest.param("largest_step", BUDGET.step_max, id="largest-step-at"),
+    pytest.param("least_step", STEP, id="least-step"),
+    pytest.param("core_vds_v", BUDGET.core_vds_min_v, id="core-vds-at"),
+])
+def test_budget_just_met(design, figure, value):
+    assert bias.verify(replace(design, figures=one_corner(design, **{figure: value})), BUDGET) == []
+
+
+@pytest.mark.parametrize("failing_first", [True, False], ids=["failing-first", "failing-last"])
+@pytest.mark.parametrize("figure, value, message", PAST)
+def test_budget_names_the_corner_that_misses(design, figure, value, message, failing_first):
+    failing = one_corner(design, ("ss", -40.0), **{figure: value})
+    passing = one_corner(design, ("ff", 85.0))
+    figures = {**failing, **passing} if failing_first else {**passing, **failing}
+    problems = bias.verify(replace(design, figures=figures), BUDGET)
+    assert len(problems) == 1, problems
+    assert re.match(f"^ss, -40 C: {message}", problems[0]), problems[0]
+
+
+# core string
+
+WHERE = [(corner, temperature) for corner in bias.CORNERS for temperature in bias.TEMPERATURES_C]
+
+
+@pytest.mark.parametrize("corner, temperature", WHERE)
+def test_string_at_code_0_is_every_piece(design, tables, passives, corner, temperature):
+    passive = bias.CORNERS[corner][1]
+    pieces = list(design.sizes.fixed) + [piece for segment in design.sizes.bits for piece in segment]
+    hand = sum(bias.piece_resistance(passives, piece.l_um, passive, temperature) for piece in pieces)
+    found = bias.string_resistance(tables, passives, design.sizes, 0, corner, temperature, VDD)
+    assert found == pytest.approx(hand, rel=1e-12)
+
+
+@pytest.mark.parametrize("corner, temperature", WHERE)
+def test_string_at_code_63_is_the_fixed_part_and_six_switches(design, tables, passives, corner, temperature):
+    process, passive = bias.CORNERS[corner]
+    fixed = sum(bias.piece_resistance(passives, piece.l_um, passive, temperature) for piece in design.sizes.fixed)
+    switch = bias.switch_resistance(tables, design.sizes.parts["switch"], process, temperature, VDD)
+    found = bias.string_resistance(tables, passives, design.sizes, bias.CODES - 1, corner, temperature, VDD)
+    assert found == pytest.approx(fixed + emit.TRIM_BITS * switch, rel=1e-12)
+
+
+@pytest.mark.parametrize("corner, temperature", WHERE)
+def test_string_falls_at_every_code(design, tables, passives, corner, temperature):
+    ladder = np.array([bias.string_resistance(tables, passives, design.sizes, code, corner, temperature, VDD)
+                       for code in range(bias.CODES)])
+    assert np.all(np.diff(ladder) < 0), np.flatnonzero(np.diff(ladder) >= 0)
+
+
+def test_string_at_the_nominal_code_is_the_design_resistance(design, tables, passives):
+    found = bias.string_resistance(tables, passives, design.sizes, design.sizes.nominal_code, *bias.NOMINAL, VDD)
+    # the piece lengths are kept to 0.01 um, a small part of a segment
+    assert found == pytest.approx(design.sizes.resistance_ohm, abs=0.1 * design.sizes.lsb_ohm)
+
+
+# sizes file
+
+def test_sizes_writer_round_trips_the_bias(designed, design, tmp_path):
+    path = tmp_path / "sizes.toml"
+    path.write_text(emit.sizes_text(designed, "specs/gmc_lpf.toml", design.sizes))
+    core = emit.read_sizes(path).bias
+    assert core.resistance_ohm == pytest.approx(design.sizes.resistance_ohm, rel=1e-5)
+    assert core.lsb_ohm == pytest.approx(design.sizes.lsb_ohm, rel=1e-5)
+    assert replace(core, resistance_ohm=design.sizes.resistance_ohm, lsb_ohm=design.sizes.lsb_ohm) == design.sizes
+
+
+# trim against the passive spread
+
+def test_trim_covers_the_passive_spread(design, passives):
+    """At 27 C the trim reaches the gm that puts gm/C of each corner back on its tt value."""
+    side = max(passives.capacitor_sides_um)
+    index = list(passives.temperatures_c).index(bias.NOMINAL[1])
+    nominal = design.figures[bias.NOMINAL]
+    capacitance = passives.capacitor_f["nominal"][side][index]
+    for corner in bias.CORNERS:
+        figures = design.figures[corner, bias.NOMINAL[1]]
+        moved = passives.capacitor_f[bias.CORNERS[corner][1]][side][index] / capacitance
+        needed = moved * nominal.gm1_us / figures.gm1_us
+        assert figures.least_code_ratio < needed < figures.greatest_code_ratio, (corner, needed)
+
+
+def test_passive_crossings_need_the_most_trim(design, passives):
+    """The passive crossings pull gm/C furthest from tt, one each way: the cases that set the trim span."""
+    side = max(passives.capacitor_sides_um)
+    index = list(passives.temperatures_c).index(bias.NOMINAL[1])
+    capacitance = passives.capacitor_f["nominal"][side][index]
+    needed = {corner: passives.capacitor_f[bias.CORNERS[corner][1]][side][index] / capacitance
+              * design.figures[bias.NOMINAL].gm1_us / design.figures[corner, bias.NOMINAL[1]].gm1_us
+              for corner in bias.CORNERS}
+    assert min(needed, key=needed.get) == "ss_rclow"
+    assert max(needed, key=needed.get) == "ff_rchigh"

@@ -1,0 +1,548 @@
+import math
+from dataclasses import dataclass, field, replace
+
+import numpy as np
+
+from . import devices, transconductor
+from .emit import (BIAS_PART_MODELS, CORE_RESISTOR, DIVIDER_RESISTOR, RESISTOR_WIDTHS_UM, TRIM_BITS, Bias, Part,
+                   Resistor)
+from .errors import SpecificationError
+
+NFET, PFET = devices.MODELS
+# process corner and passive corner of each sign-off corner
+CORNERS = {"tt": ("tt", "nominal"), "ss": ("ss", "nominal"), "ff": ("ff", "nominal"),
+           "ss_rclow": ("ss", "low"), "ff_rchigh": ("ff", "high")}
+TEMPERATURES_C = transconductor.TEMPERATURES_C
+NOMINAL = ("tt", 27.0)
+CODES = 2 ** TRIM_BITS
+RATIOS = (2, 4, 8)
+CORE_FINGERS = 2
+MIRROR_FINGERS = CORE_FINGERS
+LEVEL_FINGERS = 1
+LEVEL_LENGTH_UM = 4.0
+SWITCH_LENGTH_UM = 0.35
+# the longest resistor bar that the layout draws
+PIECE_MAX_UM = 34.0
+DIVIDER_UNIT_UM = 40.0
+DIVIDER_UNITS = range(6, 19)
+ISOLATION_UM = 10.0
+GRID = 24
+ROUNDS = 5
+
+
+@dataclass(frozen=True)
+class Budget:
+    """The budgets that the bias core is sized to."""
+
+    # gm range of the trim against gm at the nominal code
+    gm_low: float = 0.70
+    gm_high: float = 1.40
+    step_max: float = 0.03
+    # drain voltage of the core devices at every corner and temperature: four thermal voltages at -40 C keep them
+    # saturated
+    core_vds_min_v: float = 0.08
+    # drain-source room of the cascodes and of the pfet diode's cascode at every corner
+    cascode_vds_min_v: float = 0.1
+    # closed-switch resistance against the least segment at every corner and temperature
+    switch_fraction_max: float = 0.2
+    # the trim is sized this far past both ends of its range, for the corners and temperatures between the
+    # points that set it
+    range_allowance: float = 0.025
+
+
+# Start-up latch and its hold capacitors, sized by simulation of the power-up and not from the tables. The hold
+# transistor is the narrowest nfet, so that the sense copy overturns it as soon as the core conducts.
+STARTUP = {
+    "startup_sense": Part(PFET, 2.0, 2.0, 8),
+    "startup_pull": Part(NFET, 4.0, 4.0, 1),
+    "startup_hold": Part(NFET, 0.42, 4.0, 1),
+    "inverter_p": Part(PFET, 2.0, 4.0, 1),
+    "inverter_n": Part(NFET, 4.0, 1.0, 1),
+    "hold_cap_n": Part(NFET, 4.0, 4.0, 8),
+    "hold_cap_p": Part(PFET, 2.0, 4.0, 8),
+}
+
+
+@dataclass(frozen=True)
+class Core:
+    """DC solution of the core at one corner, temperature and resistance."""
+
+    current: float
+    gm: float
+    resistance: float
+    gate_v: float
+    drain_v: float
+    diode_v: float
+    level_v: float
+    mirror_current: float
+
+    @property
+    def gm_r(self):
+        return self.gm * self.resistance
+
+
+@dataclass(frozen=True)
+class Figures:
+    """Predicted figures of the bias and both OTAs at one corner and temperature, at the nominal code."""
+
+    core_current_ua: float
+    gm_r: float
+    resistance_kohm: float
+    gm1_us: float
+    gm2_us: float
+    reference_current_ua: float
+    supply_current_ua: float
+    core_vds_v: float
+    reference_vds_v: float
+    tail_vds_v: float
+    least_code_ratio: float
+    greatest_code_ratio: float
+    largest_step: float
+    least_step: float
+
+
+@dataclass(frozen=True)
+class Design:
+    sizes: Bias
+    ratio: int
+    exponent: float
+    figures: dict = field(repr=False)
+    drift: dict = field(repr=False)
+
+
+def weak_inversion_gm_r(ratio):
+    """gm R of the core device in weak inversion, ln K."""
+    return math.log(ratio)
+
+
+def strong_inversion_gm_r(ratio):
+    """gm R of the core device in strong inversion, 2 (1 - 1/sqrt(K))."""
+    return 2 * (1 - 1 / math.sqrt(ratio))
+
+
+def piece_resistance(passives, length_um, passive_corner, temperature):
+    """Resistance of one res_high_po piece of the tables' width: heads and body, linear in the length."""
+    lengths = passives.resistor_lengths_um
+    if len(lengths) < 2:
+        raise devices.TableError("passive table", "needs two resistor lengths to part the heads from the body")
+    index = _temperature_index(passives, temperature)
+    short, long_ = lengths[0], lengths[-1]
+    low = passives.resistor_ohm[passive_corner][short][index]
+    high = passives.resistor_ohm[passive_corner][long_][index]
+    per_um = (high - low) / (long_ - short)
+    return low + per_um * (length_um - short)
+
+
+def piece_length(passives, resistance):
+    """Length of a res_high_po piece of `resistance` at the nominal passive corner and 27 C."""
+    heads = piece_resistance(passives, 0.0, "nominal", NOMINAL[1])
+    per_um = piece_resistance(passives, 1.0, "nominal", NOMINAL[1]) - heads
+    return (resistance - heads) / per_um
+
+
+def _temperature_index(passives, temperature):
+    for index, value in enumerate(passives.temperatures_c):
+        if abs(value - temperature) < 1e-9:
+            return index
+    raise devices.TableError("temperature", f"{temperature:g} C is not in the passive table")
+
+
+def switch_resistance(tables, switch, corner, temperature, vdd, source_v=0.0):
+    """On-resistance of a closed trim switch with its gate at vdd and its source at source_v."""
+    nfet = tables[NFET]
+    vds = nfet.vds[0]
+    current = nfet.current(corner, temperature, switch.l_um, vdd - source_v, vds, source_v)
+    return float(vds / (switch.fingers * current))
+
+
+def string_resistance(tables, passives, sizes, code, corner, temperature, vdd):
+    """Resistance of the core string at a trim code: every piece, with the closed switches in place of their
+    segments. A switch whose bit is 1 shorts its segment, so the resistance falls as the code rises."""
+    process, passive = CORNERS[corner]
+    total = sum(piece_resistance(passives, piece.l_um, passive, temperature) for piece in sizes.fixed)
+    switch = sizes.parts["switch"]
+    for bit in range(TRIM_BITS):
+        if (code >> bit) & 1:
+            total += switch_resistance(tables, switch, process, temperature, vdd)
+        else:
+            total += sum(piece_resistance(passives, piece.l_um, passive, temperature) for piece in sizes.bits[bit])
+    return total
+
+
+def gate_voltage(model, corner, temperature, length, current, vds=None, vsb=0.0, clip=False):
+    """Gate voltage of one finger carrying `current` (arrays broadcast), read off the table's gate grid in the
+    logarithm of the current; with vds None the finger is a diode. Outside the table it raises TableError, or with
+    `clip` gives the gate voltage at the table's edge."""
+    current, vsb = np.broadcast_arrays(np.asarray(current, dtype=float), np.asarray(vsb, dtype=float))
+    grid = model.vgs[1:]
+    if vds is None:
+        drain = np.broadcast_to(grid, current.shape + grid.shape)
+    else:
+        drain = np.broadcast_to(np.clip(np.asarray(vds, dtype=float), model.vds[0], model.vds[-1])[..., None],
+                                current.shape + grid.shape)
+    drain = np.maximum(drain, model.vds[0])
+    log_current = np.log(model.current(corner, temperature, length, np.broadcast_to(grid, drain.shape), drain,
+                                       np.broadcast_to(np.clip(vsb, model.vsb[0], model.vsb[-1])[..., None],
+                                                       drain.shape)))
+    target = np.log(current)[..., None]
+    if clip:
+        target = np.clip(target, log_current[..., :1], log_current[..., -1:])
+    if np.any(target < log_current[..., :1]) or np.any(target > log_current[..., -1:]):
+        raise devices.TableError("current", f"a current per finger is outside the {model.name} table at {corner}, "
+                                 f"{temperature:g} C, L = {length:g} um")
+    above = np.argmax(log_current >= target, axis=-1)
+    above = np.maximum(above, 1)
+    low = np.take_along_axis(log_current, (above - 1)[..., None], -1)[..., 0]
+    high = np.take_along_axis(log_current, above[..., None], -1)[..., 0]
+    fraction = (target[..., 0] - low) / np.maximum(high - low, 1e-30)
+    return grid[above - 1] + fraction * (grid[above] - grid[above - 1])
+
+
+def solve_core(tables, parts, resistance, corner, temperature, vdd):
+    """The running solution of the core for each resistance in `resistance`: MN2 (the wide device) with the
+    resistor in its source, MN1 at the same drain voltage under its cascode, the pfet mirror, and the cascode gate
+    from the level diode."""
+    nfet, pfet = tables[NFET], tables[PFET]
+    core, wide, level, mirror, feed = (parts[name] for name in ("core", "wide", "level", "mirror", "level_feed"))
+    resistance = np.atleast_1d(np.asarray(resistance, dtype=float))
+
+    def branch(current, clip=False):
+        # pfet diode on the wide side carries `current`; its copies feed MN1 and the level diode
+        vsg = gate_voltage(pfet, corner, temperature, mirror.l_um, current / mirror.fingers, clip=clip)
+        level_current = feed.fingers * pfet.current(corner, temperature, mirror.l_um, vsg, vsg)
+        level_v = gate_voltage(nfet, corner, temperature, level.l_um, level_current / level.fingers, clip=clip)
+        drain = np.full(current.shape, 0.1)
+        gate = np.full(current.shape, 0.4)
+        for _ in range(4):
+            narrow = mirror.fingers * pfet.current(corner, temperature, mirror.l_um, vsg,
+                                                   np.clip(vdd - gate, pfet.vds[0], pfet.vds[-1]))
+            gate = gate_voltage(nfet, corner, temperature, core.l_um, narrow / core.fingers, drain, clip=clip)
+            cascode = gate_voltage(nfet, corner, temperature, core.l_um, narrow / core.fingers,
+                                   np.maximum(gate - drain, nfet.vds[0]), np.minimum(drain, nfet.vsb[-1]), clip)
+            drain = np.maximum(level_v - cascode, nfet.vds[0])
+        source = current * resistance.reshape(resistance.shape + (1,) * (current.ndim - resistance.ndim))
+        vgs = np.clip(gate - source, nfet.vgs[0], nfet.vgs[-1])
+        carried = wide.fingers * nfet.current(corner, temperature, wide.l_um, vgs, drain,
+                                              np.minimum(source, nfet.vsb[-1]))
+        return carried, vsg, gate, drain, level_v, narrow
+
+    # The loop carries more than its own current below the running point and less above it. Each round spreads a
+    # grid over the bracket and keeps the cell where the excess changes sign.
+    low = np.full(resistance.shape, math.log(2e-8))
+    high = np.full(resistance.shape, math.log(2e-5))
+    steps = np.linspace(0.0, 1.0, GRID)
+    for _ in range(ROUNDS):
+        grid = low[:, None] + (high - low)[:, None] * steps
+        carried = branch(np.exp(grid), clip=True)[0]
+        rising = carried > np.exp(grid)
+        last = np.clip(GRID - 1 - np.argmax(rising[:, ::-1], axis=1), 0, GRID - 2)
+        low, high = grid[np.arange(len(low)), last], grid[np.arange(len(low)), last + 1]
+    current = np.exp(0.5 * (low + high))
+    carried, vsg, gate, drain, level_v, narrow = branch(current)
+    if np.any(np.abs(carried / current - 1) > 1e-3):
+        raise SpecificationError("bias core", f"does not solve at {corner}, {temperature:g} C")
+    gm = core.fingers * nfet.point(corner, temperature, core.l_um, gate, drain).gm
+    return Core(current=current, gm=gm, resistance=resistance, gate_v=gate, drain_v=drain, diode_v=vdd - vsg,
+                level_v=level_v, mirror_current=narrow)
+
+
+def reference(tables, parts, core, corner, temperature, vdd, vce):
+    """Current of the reference and its drain voltage for each solution in `core`: a copy of the core current into
+    the tail replica, held under the pair replica whose gate sits at vce."""
+    nfet, pfet = tables[NFET], tables[PFET]
+    mirror, feed, replica, cascode = (parts[name] for name in ("mirror", "reference_feed", "reference",
+                                                               "reference_cascode"))
+    vsg = vdd - core.diode_v
+    gate = np.full(vsg.shape, 0.45)
+    drain = np.full(vsg.shape, 0.3)
+    for _ in range(6):
+        current = feed.fingers * pfet.current(corner, temperature, mirror.l_um, vsg,
+                                              np.clip(vdd - gate, pfet.vds[0], pfet.vds[-1]))
+        gate = gate_voltage(nfet, corner, temperature, replica.l_um, current / replica.fingers, drain)
+        lift = gate_voltage(nfet, corner, temperature, cascode.l_um, current / cascode.fingers,
+                            np.maximum(gate - drain, nfet.vds[0]), np.minimum(drain, nfet.vsb[-1]))
+        drain = vce - lift
+    return current, drain
+
+
+def _ota(tables, cell_parts, finger_current, reference_vds, corner, temperature, vcm, vdd):
+    point = transconductor.operate(tables, cell_parts, finger_current, corner, temperature,
+                                   np.full(np.shape(finger_current), vcm), vdd, reference_vds=reference_vds)
+    if not np.all(point.valid):
+        raise SpecificationError("bias", f"the OTA does not solve through the bias at {corner}, {temperature:g} C")
+    return point.gm, point.tail
+
+
+def operate(tables, passives, sizes, cells, codes, corner, temperature, vcm, vdd):
+    """gm of each OTA through the bias at each of `codes`, with the core, the reference current and its drain
+    voltage, and the tail voltage of each OTA."""
+    process = CORNERS[corner][0]
+    codes = np.atleast_1d(codes)
+    resistance = np.array([string_resistance(tables, passives, sizes, int(code), corner, temperature, vdd)
+                           for code in codes])
+    core = solve_core(tables, sizes.parts, resistance, process, temperature, vdd)
+    vce = vdd * sizes.divider_lower / (sizes.divider_upper + sizes.divider_lower)
+    current, drain = reference(tables, sizes.parts, core, process, temperature, vdd, vce)
+    finger_current = current / sizes.parts["reference"].fingers
+    results = [_ota(tables, parts, finger_current, drain, process, temperature, vcm, vdd) for parts in cells]
+    return core, current, drain, [gm for gm, _ in results], [tail for _, tail in results]
+
+
+def code_for(design, gm_error):
+    """The code that brings gm back to its target, from the relative error of gm at the nominal code
+    (gm measured over gm wanted, less 1). gm goes as R to the power of -exponent, and R falls as the code rises."""
+    sizes = design.sizes
+    wanted = sizes.resistance_ohm * (1 + gm_error) ** (1 / design.exponent)
+    code = sizes.nominal_code + round((sizes.resistance_ohm - wanted) / sizes.lsb_ohm)
+    if not 0 <= code < CODES:
+        raise SpecificationError("gm error", f"{gm_error:+.2%} needs code {code}, outside the codes 0 to "
+                                 f"{CODES - 1}")
+    return code
+
+
+def _pieces(passives, resistance):
+    """Equal pieces of at most PIECE_MAX_UM that make up `resistance`."""
+    longest = piece_resistance(passives, PIECE_MAX_UM, "nominal", NOMINAL[1])
+    count = max(1, math.ceil(resistance / longest - 1e-9))
+    length = round(piece_length(passives, resistance / count), 2)
+    return tuple(Resistor(CORE_RESISTOR, RESISTOR_WIDTHS_UM[CORE_RESISTOR], length) for _ in range(count))
+
+
+def _string(passives, least_ohm, lsb_ohm):
+    fixed = []
+    longest = piece_resistance(passives, PIECE_MAX_UM, "nominal", NOMINAL[1])
+    remainder = least_ohm
+    while remainder > longest:
+        fixed.append(Resistor(CORE_RESISTOR, RESISTOR_WIDTHS_UM[CORE_RESISTOR], PIECE_MAX_UM))
+        remainder -= longest
+    fixed += list(_pieces(passives, remainder))
+    bits = tuple(_pieces(passives, lsb_ohm * 2 ** bit) for bit in range(TRIM_BITS))
+    return tuple(fixed), bits
+
+
+def _divider(vcm, vdd):
+    best = min(((abs(vdd * lower / units - vcm), units, lower) for units in DIVIDER_UNITS
+                for lower in range(1, units)), key=lambda entry: (round(entry[0], 4), entry[1]))
+    _, units, lower = best
+    return units - lower, lower
+
+
+def _sizes(parts, passives, resistance, lsb, nominal_code, upper, lower, ron):
+    # the closed switches of the nominal code are part of the nominal resistance
+    least = resistance - lsb * (CODES - 1 - nominal_code) - bin(nominal_code).count("1") * ron
+    fixed, bits = _string(passives, least, lsb)
+    return Bias(parts=dict(parts), fixed=fixed, bits=bits,
+                divider=Resistor(DIVIDER_RESISTOR, RESISTOR_WIDTHS_UM[DIVIDER_RESISTOR], DIVIDER_UNIT_UM),
+                divider_upper=upper, divider_lower=lower,
+                isolation=Resistor(CORE_RESISTOR, RESISTOR_WIDTHS_UM[CORE_RESISTOR], ISOLATION_UM),
+                nominal_code=nominal_code, resistance_ohm=resistance, lsb_ohm=lsb)
+
+
+def _ideal_gm(tables, parts, cells, resistance, corner, temperature, vcm, vdd, vce):
+    core = solve_core(tables, parts, resistance, corner, temperature, vdd)
+    current, drain = reference(tables, parts, core, corner, temperature, vdd, vce)
+    return _ota(tables, cells[0], current / parts["reference"].fingers, drain, corner, temperature, vcm, vdd)[0]
+
+
+def _resistance_for(tables, parts, cells, gm, corner, temperature, vcm, vdd, vce):
+    """The core resistance that gives OTA1 the transconductance gm: gm goes nearly as 1/R, so a few steps in the
+    logarithm settle it."""
+    resistance = 1.15 / (gm / cells[0]["pair"].fingers * parts["core"].fingers)
+    for _ in range(8):
+        value = float(_ideal_gm(tables, parts, cells, resistance, corner, temperature, vcm, vdd, vce)[0])
+        if abs(value / gm - 1) < 1e-5:
+            return resistance
+        resistance *= (value / gm) ** 1.08
+    raise SpecificationError("bias core", f"gm does not settle at {gm * 1e6:.4g} uS at {corner}, {temperature:g} C")
+
+
+def _parts(tables, cells, ratio, mirror_length, level_fingers):
+    pair, tail = cells[0]["pair"], cells[0]["tail"]
+    nfet, pfet = tables[NFET], tables[PFET]
+    parts = {
+        "core": Part(NFET, pair.w_um, pair.l_um, CORE_FINGERS),
+        "wide": Part(NFET, pair.w_um, pair.l_um, CORE_FINGERS * ratio),
+        "level": Part(NFET, nfet.finger_width_um, LEVEL_LENGTH_UM, LEVEL_FINGERS),
+        "mirror": Part(PFET, pfet.finger_width_um, mirror_length, MIRROR_FINGERS),
+        "level_feed": Part(PFET, pfet.finger_width_um, mirror_length, level_fingers),
+        # the reference carries the current of OTA1's tail, one pfet finger for each finger of the pair
+        "reference_feed": Part(PFET, pfet.finger_width_um, mirror_length, 2 * pair.fingers),
+        "reference": tail,
+        "reference_cascode": Part(NFET, pair.w_um, pair.l_um, 2 * pair.fingers),
+        "switch": Part(NFET, nfet.finger_width_um, SWITCH_LENGTH_UM, 1),
+    }
+    parts.update(STARTUP)
+    assert set(parts) == set(BIAS_PART_MODELS)
+    return parts
+
+
+def passive_factor(passives, corner, temperature):
+    """Resistance of a long res_high_po piece at a corner and temperature against the nominal corner at 27 C."""
+    passive = CORNERS[corner][1]
+    return (piece_resistance(passives, PIECE_MAX_UM, passive, temperature)
+            / piece_resistance(passives, PIECE_MAX_UM, "nominal", NOMINAL[1]))
+
+
+def _headroom(tables, passives, parts, resistance, vdd):
+    """The least drain voltage of the core devices and the least room of their cascodes over the corners and
+    temperatures, with the string's resistance moved by its passive corner and temperature."""
+    worst_drain, worst_room = math.inf, math.inf
+    for corner in CORNERS:
+        for temperature in TEMPERATURES_C:
+            moved = resistance * passive_factor(passives, corner, temperature)
+            core = solve_core(tables, parts, moved, CORNERS[corner][0], temperature, vdd)
+            source = core.current[0] * moved
+            worst_drain = min(worst_drain, float(core.drain_v[0]))
+            worst_room = min(worst_room, float(core.gate_v[0] - core.drain_v[0]),
+                             float(core.diode_v[0] - (core.drain_v[0] + source)))
+    return worst_drain, worst_room
+
+
+def design(transconductors, vdd, tables=None, passives=None, budget=Budget()):
+    """Size the bias core for the transconductors' gm at the nominal code at tt, 27 C, its trim and its copies, and
+    predict gm of both OTAs at every corner and temperature. Raises SpecificationError where no size meets a
+    budget."""
+    tables = tables or devices.load()
+    passives = passives or devices.load_passives()
+    cells = tuple(cell.parts for cell in transconductors.cells)
+    target = transconductors.cells[0].gm_us * 1e-6
+    vcm = transconductors.vcm_v
+    upper, lower = _divider(vcm, vdd)
+    vce = vdd * lower / (upper + lower)
+    pfet = tables[PFET]
+    candidates = []
+    shortfall = None
+    for ratio in RATIOS:
+        for mirror_length in sorted(pfet.lengths_um, reverse=True):
+            for level_fingers in range(1, 17):
+                parts = _parts(tables, cells, ratio, mirror_length, level_fingers)
+                try:
+                    resistance = _resistance_for(tables, parts, cells, target, *NOMINAL, vcm, vdd, vce)
+                    drain, room = _headroom(tables, passives, parts, resistance, vdd)
+                except (SpecificationError, devices.TableError) as error:
+                    shortfall = shortfall or str(error)
+                    continue
+                if room < budget.cascode_vds_min_v:
+                    shortfall = (f"K = {ratio}, pfet L = {mirror_length:g} um: cascode room {room * 1e3:.0f} mV is "
+                                 f"below {budget.cascode_vds_min_v * 1e3:.0f} mV")
+                    break
+                if drain < budget.core_vds_min_v:
+                    continue
+                candidates.append((ratio, mirror_length, level_fingers, parts, resistance))
+                break
+            if candidates and candidates[-1][0] == ratio:
+                break
+    if not candidates:
+        raise SpecificationError("bias core", f"no ratio, mirror length and level feed keeps the core saturated: "
+                                 f"{shortfall}")
+    # the ratio with the least drift of gm over temperature, judged at the nominal code alone
+    best = None
+    for ratio, mirror_length, level_fingers, parts, resistance in candidates:
+        result = _trimmed(tables, passives, cells, parts, ratio, resistance, vcm, vdd, vce, upper, lower, budget,
+                          ladder=False)
+        spread = max(abs(value - 1) for value in result.drift.values())
+        if best is None or spread < best[0]:
+            best = (spread, ratio, parts, resistance)
+    _, ratio, parts, resistance = best
+    return _trimmed(tables, passives, cells, parts, ratio, resistance, vcm, vdd, vce, upper, lower, budget)
+
+
+def _exponent(tables, parts, cells, resistance, vcm, vdd, vce, low, high):
+    """The exponent of gm against R over the trim range at tt, 27 C, and the resistances at the range's ends."""
+    ends = []
+    for share in (low, high):
+        nominal = float(_ideal_gm(tables, parts, cells, resistance, *NOMINAL, vcm, vdd, vce)[0])
+        ends.append(_resistance_for(tables, parts, cells, share * nominal, *NOMINAL, vcm, vdd, vce))
+    exponent = math.log(high / low) / math.log(ends[0] / ends[1])
+    return exponent, ends
+
+
+def _switch_fraction(tables, passives, switch, lsb, vdd):
+    """The greatest closed-switch resistance against the least segment over the corners and temperatures."""
+    return max(switch_resistance(tables, switch, CORNERS[corner][0], temperature, vdd)
+               / (lsb * passive_factor(passives, corner, temperature))
+               for corner in CORNERS for temperature in TEMPERATURES_C)
+
+
+def _trimmed(tables, passives, cells, parts, ratio, resistance, vcm, vdd, vce, upper, lower, budget, ladder=True):
+    low, high = budget.gm_low - budget.range_allowance, budget.gm_high + budget.range_allowance
+    exponent, (highest, lowest) = _exponent(tables, parts, cells, resistance, vcm, vdd, vce, low, high)
+    # the range's ends at every process corner: the widest span the trim must reach
+    for corner in ("ss", "ff"):
+        ideal = float(_ideal_gm(tables, parts, cells, resistance, corner, NOMINAL[1], vcm, vdd, vce)[0])
+        highest = max(highest, _resistance_for(tables, parts, cells, low * ideal, corner, NOMINAL[1], vcm, vdd, vce))
+        lowest = min(lowest, _resistance_for(tables, parts, cells, high * ideal, corner, NOMINAL[1], vcm, vdd, vce))
+    # at code 63 every switch is closed, so the fixed part is the least resistance less six switches
+    switch = parts["switch"]
+    closed = 0.0
+    for _ in range(2):
+        lsb = (highest - (lowest - closed)) / (CODES - 1)
+        for fingers in range(1, 65):
+            switch = replace(switch, fingers=fingers)
+            if _switch_fraction(tables, passives, switch, lsb, vdd) <= budget.switch_fraction_max:
+                break
+        else:
+            raise SpecificationError("trim switch", f"no switch of up to 64 fingers is below "
+                                     f"{budget.switch_fraction_max:.0%} of the {lsb:.0f} Ohm least segment at "
+                                     "every corner and temperature")
+        closed = TRIM_BITS * switch_resistance(tables, switch, *NOMINAL, vdd)
+    parts = dict(parts, switch=switch)
+    least = lowest - closed
+    ron = closed / TRIM_BITS
+    nominal_code = min(range(CODES), key=lambda code: abs(least + (CODES - 1 - code) * lsb
+                                                            + bin(code).count("1") * ron - resistance))
+    # the string is built from pieces, so the fixed part takes up the difference that a first string shows
+    sizes = _sizes(parts, passives, resistance, lsb, nominal_code, upper, lower, ron)
+    built = string_resistance(tables, passives, sizes, nominal_code, "tt", NOMINAL[1], vdd)
+    sizes = replace(_sizes(parts, passives, 2 * resistance - built, lsb, nominal_code, upper, lower, ron),
+                    resistance_ohm=resistance)
+    figures, drift = _predict(tables, passives, sizes, cells, vcm, vdd, ladder)
+    return Design(sizes=sizes, ratio=ratio, exponent=exponent, figures=figures, drift=drift)
+
+
+def _predict(tables, passives, sizes, cells, vcm, vdd, ladder=True):
+    figures, drift = {}, {}
+    codes = np.arange(CODES) if ladder else np.array([0, sizes.nominal_code, CODES - 1])
+    for corner in CORNERS:
+        for temperature in TEMPERATURES_C:
+            core, current, reference_vds, gms, tails = operate(tables, passives, sizes, cells, codes, corner,
+                                                               temperature, vcm, vdd)
+            gm = gms[0]
+            steps = gm[1:] / gm[:-1] - 1 if ladder else np.array([np.nan])
+            at = sizes.nominal_code if ladder else 1
+            level = sizes.parts["level_feed"].fingers / sizes.parts["mirror"].fingers
+            supply = core.current[at] * (1 + level) + core.mirror_current[at] + current[at]
+            figures[corner, temperature] = Figures(
+                core_current_ua=float(core.current[at] * 1e6), gm_r=float(core.gm_r[at]),
+                resistance_kohm=float(core.resistance[at] / 1e3), gm1_us=float(gms[0][at] * 1e6),
+                gm2_us=float(gms[1][at] * 1e6), reference_current_ua=float(current[at] * 1e6),
+                supply_current_ua=float(supply * 1e6), core_vds_v=float(core.drain_v[at]),
+                reference_vds_v=float(reference_vds[at]), tail_vds_v=float(tails[0][at]),
+                least_code_ratio=float(gm[0] / gm[at]), greatest_code_ratio=float(gm[-1] / gm[at]),
+                largest_step=float(np.max(steps)), least_step=float(np.min(steps)))
+    for corner in CORNERS:
+        for temperature in TEMPERATURES_C:
+            drift[corner, temperature] = figures[corner, temperature].gm1_us / figures[corner, NOMINAL[1]].gm1_us
+    return figures, drift
+
+
+def verify(result, budget=Budget()):
+    """Every budget that the predicted trim and core miss, as messages naming the corner."""
+    problems = []
+    for (corner, temperature), figures in result.figures.items():
+        where = f"{corner}, {temperature:g} C"
+        if figures.least_code_ratio > budget.gm_low:
+            problems.append(f"{where}: gm at code 0 is {figures.least_code_ratio:.3f} of nominal, above "
+                            f"{budget.gm_low:g}")
+        if figures.greatest_code_ratio < budget.gm_high:
+            problems.append(f"{where}: gm at code {CODES - 1} is {figures.greatest_code_ratio:.3f} of nominal, below "
+                            f"{budget.gm_high:g}")
+        if figures.largest_step > budget.step_max:
+            problems.append(f"{where}: the largest trim step is {figures.largest_step:.2%}, above "
+                            f"{budget.step_max:.0%}")
+        if figures.core_vds_v < budget.core_vds_min_v:
+            problems.append(f"{where}: the core devices see {figures.core_vds_v * 1e3:.1f} mV of drain voltage, below "
+                            f"{budget.core_vds_min_v * 1e3:.0f} mV")
+        if figures.least_step <= 0:
+            problems.append(f"{where}: gm does not rise at every code (least step {figures.least_step:.2%})")
+    return problems
