@@ -1,20 +1,25 @@
 * ota: transconductance, open-loop gain, excess phase and input noise of ota_gm1 and ota_gm2 at VCM
 
-.param vcm=0.805 ifinger=3.998u
+.param vcm=0.78 nominal_code=39
 
 vdd vdd 0 {vdd}
 vref cm 0 {vcm}
 
-* tail bias: one tail finger as the diode, fed from an ideal bench source
-ibias vdd vbn {ifinger}
-xbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1
+* tail bias from bias_gm at the nominal code, trim bits at CMOS levels
+vtrim5 trim5 0 {vdd * (floor(nominal_code / 32) - 2 * floor(nominal_code / 64))}
+vtrim4 trim4 0 {vdd * (floor(nominal_code / 16) - 2 * floor(nominal_code / 32))}
+vtrim3 trim3 0 {vdd * (floor(nominal_code / 8) - 2 * floor(nominal_code / 16))}
+vtrim2 trim2 0 {vdd * (floor(nominal_code / 4) - 2 * floor(nominal_code / 8))}
+vtrim1 trim1 0 {vdd * (floor(nominal_code / 2) - 2 * floor(nominal_code / 4))}
+vtrim0 trim0 0 {vdd * (floor(nominal_code / 1) - 2 * floor(nominal_code / 2))}
+xbias vbn1 vbn2 trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 bias_gm
 
 * transconductance with the output held at VCM
 vgm1 in1 cm dc 0 ac 1
-x1 in1 cm out1 vbn vdd 0 ota_gm1
+x1 in1 cm out1 vbn1 vdd 0 ota_gm1
 vout1 out1 cm 0
 vgm2 in2 cm dc 0 ac 1
-x2 in2 cm out2 vbn vdd 0 ota_gm2
+x2 in2 cm out2 vbn2 vdd 0 ota_gm2
 vout2 out2 cm 0
 
 * output current noise read as a voltage across 1 ohm
@@ -23,11 +28,11 @@ hnoise2 noise2 0 vout2 1
 
 * open-loop gain in unity feedback for DC, open for AC
 vga1 ina1 cm dc 0 ac 1
-x3 ina1 fb1 outa1 vbn vdd 0 ota_gm1
+x3 ina1 fb1 outa1 vbn1 vdd 0 ota_gm1
 lfb1 outa1 fb1 1e9
 cfb1 fb1 0 1
 vga2 ina2 cm dc 0 ac 1
-x4 ina2 fb2 outa2 vbn vdd 0 ota_gm2
+x4 ina2 fb2 outa2 vbn2 vdd 0 ota_gm2
 lfb2 outa2 fb2 1e9
 cfb2 fb2 0 1
 

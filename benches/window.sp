@@ -1,6 +1,6 @@
 * window: input common-mode window of ota_gm1 and ota_gm2 around VCM
 
-.param vcm=0.805 ifinger=3.998u
+.param vcm=0.78 ifinger=0.4312u
 .csparam vcm_v={vcm}
 
 vdd vdd 0 {vdd}
@@ -8,7 +8,7 @@ vc cm 0 {vcm}
 
 * tail bias: one tail finger as the diode, fed from an ideal bench source
 ibias vdd vbn {ifinger}
-xbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1
+xbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=4 nf=1
 
 * inputs half a millivolt either side of the common mode
 vplus up cm 0.5m

@@ -11,7 +11,8 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "ota.sp"
 SIZES = ROOT / "design" / "gmc_lpf.sizes.toml"
-NETLISTS = [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in ("ota_gm1", "ota_gm2")]
+NETLISTS = [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in ("ota_gm1", "ota_gm2", "bias_gm")]
+TRIM = re.compile(r"^vtrim(\d) trim\1 0 \{vdd \* \(floor\((\w+) / (\d+)\) - 2 \* floor\(\2 / (\d+)\)\)\}$", re.M)
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 BOLTZMANN = 1.380649e-23
 F0 = 1e6
@@ -28,7 +29,22 @@ def vcm_v(design):
     return design["bias"]["vcm_v"]
 
 
+def check_trim(bench, name="nominal_code"):
+    """The bench sets VCM and the nominal code of the sizes, and drives each trim bit from its own binary digit."""
+    design = sizes()
+    text = bench.read_text()
+    code = re.search(rf"^\.param .*\b{name}=(\d+)\b", text, re.M)
+    assert code, f"{bench.name} has no {name} parameter"
+    assert int(code.group(1)) == design["bias_gm"]["nominal_code"]
+    vcm = re.search(r"^\.param vcm=([0-9.]+)\b", text, re.M)
+    if vcm:
+        assert float(vcm.group(1)) == pytest.approx(vcm_v(design))
+    bits = {int(bit): (int(low), int(high)) for bit, _, low, high in TRIM.findall(text)}
+    assert bits == {bit: (2 ** bit, 2 ** (bit + 1)) for bit in range(6)}, f"{bench.name} trim sources"
+
+
 def check_bias(bench):
+    """The window bench's ideal tail bias: VCM, the finger current and one tail finger of the sizes."""
     design = sizes()
     text = bench.read_text()
     parameters = re.search(r"^\.param vcm=([0-9.]+) ifinger=([0-9.]+)u$", text, re.M)
@@ -97,20 +113,23 @@ def parameter(device, name):
     return f"@m.x1.x{device}.{DEVICES[device]}[{name}]"
 
 
+def trim_sources(code):
+    return "\n".join(f"vtrim{bit} trim{bit} 0 {1.2 * ((code >> bit) & 1):g}" for bit in range(6))
+
+
 def operating_point_deck(design):
-    tail = design["ota_gm1"]["tail"]
     # cgg leaves out the overlaps, so they are added where the far terminal is not the mirror node itself
     capacitance = " + ".join(parameter(device, name) for device, name in (
         ("m3", "cgg"), ("m3", "cgso"), ("m3", "capbd"),
         ("m4", "cgg"), ("m4", "cgso"), ("m4", "cgdo"),
         ("m1", "cgdo"), ("m1", "capbd")))
     return f"""* ota_gm1 operating point at the bias of the ota bench
-.param vcm={vcm_v(design)} ifinger={design["bias"]["finger_current_ua"]}u
+.param vcm={vcm_v(design)}
 vdd vdd 0 {{vdd}}
 vref cm 0 {{vcm}}
-ibias vdd vbn {{ifinger}}
-xbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8_lvt w={tail["w_um"]} l={tail["l_um"]} nf=1
-x1 cm cm out vbn vdd 0 ota_gm1
+{trim_sources(design["bias_gm"]["nominal_code"])}
+xbias vbn1 vbn2 trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 bias_gm
+x1 cm cm out vbn1 vdd 0 ota_gm1
 vout out cm 0
 .control
 set num_threads=1
@@ -182,7 +201,12 @@ def test_figure_parser_leaves_garbled_lines_out():
 
 
 def test_bench_bias_follows_the_sizes():
-    check_bias(BENCH)
+    check_trim(BENCH)
+
+
+@pytest.mark.parametrize("deck", ["bias.sp", "startup.sp"])
+def test_bias_benches_follow_the_sizes(deck):
+    check_trim(ROOT / "benches" / deck)
 
 
 def test_bench_gm_and_gain_against_hand_calculation(bench, point):
