@@ -1,6 +1,6 @@
 # zarif-sizer
 
-zarif-sizer turns a filter specification into sized transistor netlists, schematics and layouts on SKY130. Its method is the OTA-C synthesis of Analog Signal Processing, section 8.3 (CMOS OTA-C active filters). The first block is `gmc_lpf`, a second-order gm-C Butterworth lowpass at 1 MHz on a 1.2 V supply, built from two five-transistor transconductors, `ota_gm1` and `ota_gm2`.
+zarif-sizer turns a filter specification into sized transistor netlists, schematics and layouts on SKY130. Its method is the OTA-C synthesis of Analog Signal Processing, section 8.3 (CMOS OTA-C active filters). The first block is `gmc_lpf`, a second-order gm-C Butterworth lowpass at 1 MHz on a 1.2 V supply, built from two five-transistor transconductors, `ota_gm1` and `ota_gm2`, whose tails are set by the constant-gm bias `bias_gm` with a six-bit trim of its resistor.
 
 ## Commands
 
@@ -33,12 +33,12 @@ The flow needs ngspice, xschem, Magic, KLayout's Python module and the sky130A p
 
 | folder | contents |
 |---|---|
-| `zarif_sizer/` | the package: prototypes, synthesis, nodal analysis, the amplitude bound, the specification reader, the device tables and their generator, the transconductor sizing, the schematic writer and the command line |
+| `zarif_sizer/` | the package: prototypes, synthesis, nodal analysis, the amplitude bound, the specification reader, the device tables and their generator, the transconductor sizing, the bias core sizing and its trim arithmetic, the schematic writer and the command line |
 | `specs/` | filter specifications |
 | `design/` | the committed sizes and predicted figures, both written by the main job |
-| `schematics/` | xschem schematics, generated from the sizes |
-| `layout/` | the device generator script and the placement |
-| `benches/` | ngspice decks that sign-off runs |
+| `schematics/` | xschem schematics of `ota_gm1`, `ota_gm2` and `bias_gm`, generated from the sizes |
+| `layout/` | the device generator script, the row plans of the transconductor cells and of the bias cell, and the placement and wiring of the rows |
+| `benches/` | the ngspice decks that sign-off runs, `ota` and `window` for the transconductors and `bias` and `startup` for the bias |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the synthesis method, the device tables, the transconductor notes and the design review table |
+| `doc/` | the synthesis method, the device tables, the transconductor notes, the constant-gm bias notes and the design review table |
 | `tests/` | unit tests, their cases and the planted faults |

@@ -9,7 +9,7 @@
 | `inp` | input | non-inverting input, the gate of M1 |
 | `inn` | input | inverting input, the gate of M2 |
 | `out` | output | output current into the filter capacitor |
-| `vbn` | input | tail gate, from the bias |
+| `vbn` | input | tail gate, from `vbn1` or `vbn2` of `bias_gm` |
 | `vdd` | supply | 1.2 V, and the mirror's well |
 | `vss` | supply | ground and substrate |
 
@@ -21,9 +21,9 @@
 |---|---|---|---|---|---|---|
 | M1, M2 | input pair | nfet_01v8_lvt | 4 | 1.5 | 6 each | 12 each |
 | M3, M4 | mirror, M3 the diode | pfet_01v8_lvt | 2 | 1 | 3 each | 6 each |
-| M5 | tail | nfet_01v8_lvt | 4 | 1 | 1 | 2 |
+| M5 | tail | nfet_01v8_lvt | 4 | 4 | 9 | 18 |
 
-In the benches the tail is biased from one tail finger carrying 4.0 uA, which gives gm1 = 44.43 uS at tt and 27 C with every input and output at VCM = 0.805 V. The constant-gm bias takes over this job in the filter.
+The tool sizes OTA1 for a tail finger current of 0.431 uA, which gives gm1 = 44.43 uS at tt and 27 C with every input and output at VCM = 0.78 V. The ota bench takes both tails from `bias_gm` at the nominal code (Constant-gm bias). The window bench keeps one tail finger as a diode, fed with that current from an ideal bench source, as in the tool's window prediction.
 
 ## Sizing
 
@@ -37,40 +37,45 @@ The tool sizes OTA1 for gm1 of the synthesis and repeats it at the same current 
 | DC gain of 31 dB or more, with 0.5 dB kept for the model | every corner and temperature | the pair and mirror lengths |
 | flicker noise of the filter of at most 30 uVrms from 1 kHz to 1 MHz | every corner and temperature | a check on the sized pair and mirror |
 | VCM plus and minus 130 mV inside the common-mode window, with 10 mV kept for the model | ss, -40 C and ff, 85 C | the tail and mirror sizes, and VCM where the room is greatest |
+| sigma of the ratio of OTA2's tail current to OTA1's of at most 4 % over 3.5, so that 30 samples stay within 4 % | tt, 27 C | the tail length and finger count |
 
-Pairs and mirrors that pass the first four budgets on the saturation curves are tried in order of gate area, the pair laid out ABBA with an even finger count. For each the tool takes the tail of least area whose window holds, and then checks every budget on the full solution at every corner. The first that passes is the design. A window that no size can hold stops the tool with the corner and the shortfall, and nothing is written.
+Pairs and mirrors that pass the first four budgets on the saturation curves are tried in order of gate area, the pair laid out ABBA with an even finger count. For each the tool takes the tail of least area whose window holds. It then sizes the tail again for matching. The sigma of the tail ratio comes from threshold mismatch alone. It is gm/Id of one tail finger at tt and 27 C, times the kit's mismatch coefficient of nfet_01v8_lvt (5.456 mV um), times the square root of 1/A1 + 1/A2, where A1 and A2 are the gate areas of the two tails. Of the tails of 1 um or longer that meet the budget, the one with the fewest fingers whose window still holds wins, and VCM is placed again for it. A pair and mirror for which no tail meets the budget and holds the window are passed over for the next. The tool then checks every budget on the full solution at every corner, and the first design that passes is kept. For these cells the tail is L = 4 um with 9 fingers, and the predicted sigma is 1.13 %. A window that no size can hold stops the tool with the corner and the shortfall, and nothing is written.
 
 The common-mode window is the range of input common mode, with the output held at the same voltage, over which gm stays at 95 % or more of its value at VCM. The tool finds it on a 5 mV grid from 0.30 to 1.20 V, and `benches/window.sp` sweeps the same range in DC with the same rule.
 
 ## Layout
 
-The layout has three device rows, the tail at the bottom, the input pair in the middle and the mirror in its well at the top. The input pair is placed ABBA, each half holding half the fingers of its device, with a one-finger dummy at each end. The mirror is interdigitated finger by finger, ABAB, with a dummy at each end. Dummies have every terminal on the rail of their row. Each row gets one implant box over all its devices, and the rows share one vertical axis.
+`layout/ota_cell.py` plans the rows of each cell and `layout/drawing.py` places and wires them. The tail rows are at the bottom, the input pair above them and the mirror in its well at the top. The tail is folded into rows of equal size with at most 12 fingers each, and each row has a one-finger dummy at each end. The fold doubles the row count while a row would hold more than 12 fingers, so a device of twice the fingers folds into twice the rows of the same size. `ota_gm1` has its 9 tail fingers in one row and `ota_gm2` its 18 in two rows of 9. A device of more than 12 fingers that does not fold into equal rows of 4 to 12 fingers stops the placement. The input pair is placed ABBA, each half holding half the fingers of its device, with a one-finger dummy at each end. The mirror is interdigitated finger by finger, ABAB, with a dummy at each end. Dummies have every terminal on the rail of their row. Each row gets one implant box over all its devices, and the rows share one vertical axis.
 
-Gates are joined on met1 above each device, sources on a met1 bar below it, and drains on met2 across its middle. Vertical met2 risers take every terminal to horizontal met3 tracks in the channels between the rows, and vertical met4 trunks on the right join the tracks of each net. The ports are labelled on the trunks. A substrate tap runs under the tail row and between the tail and pair rows, and a well tap runs above the mirror.
+Gates are joined on met1 above each device, sources on a met1 bar below it, and drains on met2 across its middle. Vertical met2 risers take every terminal to horizontal met3 tracks in the channels between the rows, and vertical met4 trunks on the right join the tracks of each net. The ports are labelled on the trunks. A substrate tap runs under the lowest row and between every two neighbouring nfet rows, so between the tail rows and between the tail and the pair, and a well tap runs above the mirror.
 
 ## Predicted and measured figures
 
-`zarif-sizer size` writes the predicted figures of both cells at every corner and temperature into `design/gmc_lpf.predicted.toml`. The sign-off run made for this document on 25 December 2026 (`signoff run signoff/gmc_lpf.toml`, SIGNOFF OPEN with drc, lvs, pex and rebuilt passing) ran `benches/ota.sp` and `benches/window.sp` on the extracted cells at the five corners and three temperatures. The table gives OTA1 at the process corners. OTA2 gave twice the gm of OTA1, the same gain and window and noise lower by the square root of 2, and the passive crossings matched their process corners, since the cells hold no resistor or capacitor. Each cell shows the figure predicted and then the figure measured.
+`zarif-sizer size` writes the predicted figures of both cells at every corner and temperature into `design/gmc_lpf.predicted.toml`, the cells at the finger current of the sizes and gm through the bias in the table of `bias_gm`. The sign-off run on the final views, made on 25 December 2026 (`signoff run signoff/gmc_lpf.toml`, SIGNOFF OPEN with lock, rebuilt, drc, lvs, pex and faults passing and the filter block's rows open), ran `benches/ota.sp` and `benches/window.sp` on the extracted cells, with the wiring capacitance extracted and no wire resistance, at the five corners and three temperatures. The ota bench took its tails from `bias_gm` at the nominal code, and the window bench from its ideal finger.
+
+The table gives OTA1 at the process corners. Each cell shows the figure predicted and then the figure measured. The predicted gm is that of OTA1 through the bias, and the gain, noise and window are those of the cell at the finger current of the sizes.
 
 | corner | gm (uS) | DC gain (dB) | noise at 1 kHz (nV/√Hz) | noise at 1 MHz (nV/√Hz) | window (V) |
 |---|---|---|---|---|---|
-| tt, -40 C | 48.59, 48.78 | 32.84, 32.67 | 95.8, 98.4 | 27.5, 28.3 | 0.629 to 1.027, 0.622 to 1.041 |
-| tt, 27 C | 44.43, 44.51 | 32.57, 32.54 | 103.4, 104.9 | 34.4, 35.5 | 0.602 to 1.027, 0.594 to 1.041 |
-| tt, 85 C | 40.31, 40.41 | 31.97, 32.02 | 112.7, 113.1 | 40.8, 42.0 | 0.583 to 1.016, 0.572 to 1.026 |
-| ss, -40 C | 47.49, 47.76 | 32.92, 32.68 | 98.8, 102.3 | 27.6, 28.5 | 0.641 to 0.973, 0.635 to 0.986 |
-| ss, 27 C | 43.69, 43.74 | 32.71, 32.60 | 106.0, 108.6 | 34.5, 35.7 | 0.621 to 1.006, 0.608 to 1.026 |
-| ss, 85 C | 39.70, 39.76 | 32.15, 32.14 | 115.4, 117.0 | 40.9, 42.3 | 0.597 to 1.014, 0.587 to 1.027 |
-| ff, -40 C | 49.71, 49.76 | 32.73, 32.65 | 92.6, 94.3 | 27.4, 28.1 | 0.620 to 1.051, 0.609 to 1.058 |
-| ff, 27 C | 45.18, 45.28 | 32.43, 32.45 | 100.6, 101.0 | 34.3, 35.2 | 0.590 to 1.029, 0.581 to 1.039 |
-| ff, 85 C | 41.01, 41.13 | 31.74, 31.86 | 110.0, 109.1 | 40.7, 41.8 | 0.565 to 1.014, 0.558 to 1.021 |
+| tt, -40 C | 44.04, 44.16 | 33.02, 32.85 | 96.1, 100.4 | 27.5, 29.9 | 0.577 to 1.015, 0.576 to 1.028 |
+| tt, 27 C | 44.43, 44.37 | 32.81, 32.88 | 103.7, 105.4 | 34.5, 35.6 | 0.545 to 1.013, 0.541 to 1.027 |
+| tt, 85 C | 44.06, 43.95 | 32.29, 32.47 | 113.2, 111.7 | 41.0, 40.5 | 0.524 to 1.005, 0.513 to 1.013 |
+| ss, -40 C | 43.09, 43.66 | 33.11, 32.85 | 99.1, 103.8 | 27.6, 30.2 | 0.594 to 0.967, 0.594 to 0.979 |
+| ss, 27 C | 43.66, 44.00 | 32.93, 32.93 | 106.6, 108.7 | 34.6, 35.8 | 0.564 to 0.999, 0.560 to 1.015 |
+| ss, 85 C | 43.35, 43.57 | 32.45, 32.58 | 115.9, 115.2 | 41.1, 40.6 | 0.542 to 1.005, 0.532 to 1.014 |
+| ff, -40 C | 44.92, 44.60 | 32.93, 32.85 | 93.0, 96.8 | 27.5, 29.7 | 0.559 to 1.034, 0.557 to 1.042 |
+| ff, 27 C | 45.19, 44.76 | 32.69, 32.81 | 101.0, 101.9 | 34.5, 35.5 | 0.525 to 1.015, 0.522 to 1.025 |
+| ff, 85 C | 44.87, 44.50 | 32.08, 32.33 | 110.5, 107.9 | 41.0, 40.3 | 0.504 to 1.003, 0.494 to 1.008 |
 
-Measured gm lies within 0.6 % of the prediction and the DC gain within 0.25 dB, well inside 10 % and 3 dB. The noise lies within 4 % and the window ends within 20 mV. The window rows of sign-off, VCM ± 130 mV inside the window at every corner and temperature, hold with 40 mV to spare at the narrowest, ss and -40 C.
+Measured gm lies within -1.0 to +1.3 % of the prediction and the DC gain within 0.26 dB, well inside 10 % and 3 dB, and the window ends within 16 mV. The window rows of sign-off, VCM ± 130 mV inside the window at every corner and temperature, hold with 56 mV to spare at the narrowest, ss and -40 C. The noise at 1 kHz lies within 5 % of the prediction. At 1 MHz it lies within 4 % at 27 and 85 C, but at -40 C the bench reads 8 to 9 % more. The prediction counts the noise of the pair and the mirror with an ideal tail bias, and the remainder is not separated into its sources here.
 
-The prediction puts the mirror pole at 45 to 58 MHz. The bench reads no pole, because the mirror node is not a port. It reads the excess phase of gm at 1 MHz instead, which counts in the Q of the filter. The tool predicts that phase from the mirror doublet and from the transit time of the input pair, cdg/gm from the tables, 1.0 to 1.1 ns at L = 1.5 um. In weak inversion the pair's drain charge follows its gate late, and at f0 this delays the output current about as much as the doublet does. The prediction is -0.86 to -1.04 degrees at the corners above. After extraction the bench gives -0.99 to -1.21 degrees for OTA1 and -0.95 to -1.15 degrees for OTA2, 10 to 17 % more lag than predicted. The remainder is not separated into its sources here. `tests/test_ota_bench.py` holds the bench's excess phase on the schematic cells to the doublet and the transit time from an operating point within 20 %.
+OTA2 gave twice the gm of OTA1 at every point, the same gain and window, and noise lower by the square root of 2 within 2 %. At the passive crossings the cells are the same as at their process corners, but the bias follows the string. gm of OTA1 measured 50.64 to 51.20 uS at ss_rclow against 50.38 to 50.76 uS predicted, and 39.38 to 39.60 uS at ff_rchigh against 39.61 to 39.95 uS. The stretch row `ota_gm1`, 37.7 to 51.1 uS, missed at ss_rclow and 27 C for that reason. The trim of the filter brings gm back (Constant-gm bias, section Trim), and the filter block's benches will trim it. The gain of both cells lies within 32.32 to 33.01 dB at all 15 points, and the stretch rows of gain and of the gm ratio were met.
+
+The prediction puts the mirror pole at 44.5 to 58.6 MHz. The bench reads no pole, because the mirror node is not a port. It reads the excess phase of gm at 1 MHz instead, which counts in the Q of the filter. The tool predicts that phase from the mirror doublet and from the transit time of the input pair, cdg/gm from the tables, 1.0 to 1.1 ns at L = 1.5 um. In weak inversion the pair's drain charge follows its gate late, and at f0 this delays the output current about as much as the doublet does. The prediction is -0.86 to -1.04 degrees at the process corners, growing with temperature. After extraction the bench gives -1.16 to -1.20 degrees for OTA1 and -1.06 to -1.10 degrees for OTA2, nearly the same at every temperature. That is 14 to 39 % more lag than predicted for OTA1 and 4 to 27 % more for OTA2, the most at -40 C. The remainder is not separated into its sources here. `tests/test_ota_bench.py` holds the bench's excess phase on the schematic cells to the doublet and the transit time from an operating point within 20 %.
 
 ## Noise
 
-The thermal noise of each OTA, referred to its input, is 4 k T n / gm with n between 2.8 (-40 C) and 3.4 (85 C) from the tables, below the n of 5 that the design review budgets from γ of 1.8 and 0.85. The pair and mirror in weak inversion show a smaller γ than the strong-inversion values of the review. Integrated over 1 kHz to 1 MHz through the filter, with C1 = C2 = 10 pF and each OTA at its target gm, the predicted thermal output noise is 41.0 uVrms at the worst corner (ff, 85 C), against 49.7 uVrms for n = 5 in the review's hand calculation n k T / C. The tool's integral agrees within 3 % with (0.78 n1 + 0.22 n2) k T / C for the tool's own n, where 0.78 and 0.22 are the shares of the Butterworth lowpass and bandpass shapes below f0. The flicker noise adds at most 10.6 uVrms (ss, 85 C), inside its 30 uVrms budget. `tests/test_transconductor.py` holds both comparisons. `tests/test_devices.py` compares the tables' white and flicker noise of one input-pair finger with an ngspice noise run of that device, and `tests/test_ota_bench.py` compares the bench's noise at 1 MHz with separate noise runs of the four signal devices at their operating points.
+The thermal noise of each OTA, referred to its input, is 4 k T n / gm with n between 2.8 (-40 C) and 3.4 (85 C) from the tables, below the n of 5 that the design review budgets from γ of 1.8 and 0.85. The pair and mirror in weak inversion show a smaller γ than the strong-inversion values of the review. Integrated over 1 kHz to 1 MHz through the filter, with C1 = C2 = 10 pF and each OTA at its target gm, the predicted thermal output noise is 41.1 uVrms at the worst corner (ff, 85 C), against 49.7 uVrms for n = 5 in the review's hand calculation n k T / C. The tool's integral agrees within 3 % with (0.78 n1 + 0.22 n2) k T / C for the tool's own n, where 0.78 and 0.22 are the shares of the Butterworth lowpass and bandpass shapes below f0. The flicker noise adds at most 10.6 uVrms (ss, 85 C), inside its 30 uVrms budget. `tests/test_transconductor.py` holds both comparisons. `tests/test_devices.py` compares the tables' white and flicker noise of one input-pair finger with an ngspice noise run of that device, and `tests/test_ota_bench.py` compares the bench's noise at 1 MHz with separate noise runs of the four signal devices at their operating points.
 
 ## Hand calculation
 
