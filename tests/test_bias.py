@@ -1,6 +1,4 @@
 import re
-import shutil
-import subprocess
 from dataclasses import replace
 from pathlib import Path
 
@@ -10,6 +8,7 @@ import pytest
 from zarif_sizer import bias, devices, emit
 from zarif_sizer.errors import SpecificationError
 
+from test_devices import simulate
 from test_ota_bench import kit_library
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -17,7 +16,6 @@ NETLIST = ROOT / "build" / "netlist" / "bias_gm.spice"
 VDD = 1.2
 NFET = "sky130_fd_pr__nfet_01v8_lvt"
 PORTS = ["vbn1", "vbn2", *(f"trim[{bit}]" for bit in reversed(range(emit.TRIM_BITS))), "vdd", "vss"]
-PRINTED = re.compile(r"^(\w+) = ([-+0-9.eE]+)$")
 BUDGET = bias.Budget()
 # just past a budget, relative
 STEP = 1e-3
@@ -91,23 +89,6 @@ print core_gm core_id string_id source_v
 .endc
 .end
 """
-
-
-def simulate(deck, folder, library):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    folder.mkdir()
-    (folder / "core.sp").write_text(deck)
-    shutil.copy(library.parent.parent / "ngspice" / "spinit", folder / ".spiceinit")
-    done = subprocess.run(["ngspice", "-b", "core.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
-    if done.returncode != 0:
-        pytest.fail(f"ngspice failed on the core deck: {done.stdout[-800:]}{done.stderr[-800:]}")
-    found = {}
-    for line in done.stdout.splitlines():
-        match = PRINTED.match(line.strip())
-        if match:
-            found[match.group(1)] = float(match.group(2))
-    return found
 
 
 def test_core_against_ngspice(design, tmp_path):
