@@ -5,7 +5,7 @@ PY := $(VENV)/bin/python
 RUN := PYTHONPATH=. $(PY)
 SIZES := design/gmc_lpf.sizes.toml
 SPEC := specs/gmc_lpf.toml
-CELLS := ota_gm1 ota_gm2 bias_gm
+CELLS := ota_gm1 ota_gm2 bias_gm gmc_lpf
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
@@ -51,11 +51,11 @@ schematics: venv
 build/schematics: venv
 	$(RUN) -m zarif_sizer.cli emit $(SIZES) --schematics build/schematics
 
-# xschem exits 1 without a ~/.xschem folder
+# xschem exits 1 without a ~/.xschem folder, and finds the cells' own symbols through XSCHEM_USER_LIBRARY_PATH
 netlists: pdk venv
 	mkdir -p build/netlist $(HOME)/.xschem
 	for cell in $(CELLS); do \
-	  xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set lvs_netlist 1; set undo_type memory' \
+	  XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/schematics xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set lvs_netlist 1; set undo_type memory' \
 	    -o build/netlist schematics/$$cell.sch || exit 1; \
 	  test -s build/netlist/$$cell.spice || { echo "xschem wrote no netlist of $$cell"; exit 1; }; \
 	done

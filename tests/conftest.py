@@ -1,6 +1,6 @@
 import pytest
 
-from zarif_sizer import devices, transconductor
+from zarif_sizer import bias, devices, transconductor
 from zarif_sizer.prototype import butterworth
 from zarif_sizer.synthesis import get_section
 
@@ -19,3 +19,14 @@ def section_b():
 @pytest.fixture(scope="session")
 def designed(tables, section_b):
     return transconductor.design(section_b.gm, 1e6, section_b, 1.2, tables)
+
+
+@pytest.fixture(scope="session")
+def passives():
+    return devices.load_passives()
+
+
+# the bias design takes about 90 s, so it is shared too
+@pytest.fixture(scope="session")
+def bias_design(designed, tables, passives):
+    return bias.design(designed, 1.2, tables, passives)

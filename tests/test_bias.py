@@ -23,15 +23,10 @@ STEP = 1e-3
 MARGIN = 0.01
 
 
-@pytest.fixture(scope="module")
-def passives():
-    return devices.load_passives()
-
-
 # sizing the bias core takes over a minute, so every test of the module shares one design
 @pytest.fixture(scope="module")
-def design(designed, tables, passives):
-    return bias.design(designed, VDD, tables, passives)
+def design(bias_design):
+    return bias_design
 
 
 # gm R of the core

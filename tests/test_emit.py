@@ -1,3 +1,4 @@
+import dataclasses
 import re
 import tomllib
 from pathlib import Path
@@ -20,6 +21,7 @@ PIN_POINTS = {
     "nfet": {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)},
     "pfet": {"D": (20, 30), "G": (-20, 0), "S": (20, -30), "B": (20, 0)},
     "res": {"P": (0, -30), "M": (0, 30), "B": (-20, 0)},
+    "cap": {"c0": (0, -30), "c1": (0, 30)},
 }
 CONNECTIONS = {
     "M1": ("pair", {"D": "mirror", "G": "inp", "S": "tail", "B": "vss"}),
@@ -124,11 +126,6 @@ def test_garbled_sizes_file(tmp_path, content):
     pytest.param(setter("bias", "vcm_v", value="0.815"), "bias.vcm_v", id="vcm-text"),
     pytest.param(remover("ota_gm2", "gm_us"), "ota_gm2.gm_us", id="missing-gm"),
     pytest.param(setter("ota_gm1", "gm_us", value=0.0), "ota_gm1.gm_us", id="gm-0"),
-    pytest.param(setter("ota_gm2", "pair", "fingers", value=7), "ota_gm2.pair", id="gm2-pair-fewer"),
-    pytest.param(setter("ota_gm2", "pair", "fingers", value=9), "ota_gm2.pair", id="gm2-pair-more"),
-    pytest.param(setter("ota_gm2", "mirror", "fingers", value=3), "ota_gm2.mirror", id="gm2-mirror-fewer"),
-    pytest.param(setter("ota_gm2", "tail", "fingers", value=5), "ota_gm2.tail", id="gm2-tail-more"),
-    pytest.param(setter("ota_gm2", "tail", "l_um", value=1.5), "ota_gm2.tail", id="gm2-tail-other-length"),
     pytest.param(setter("ota_gm1", "cascode", value=committed()["ota_gm1"]["mirror"]), "ota_gm1.cascode",
                  id="unknown-part"),
 ])
@@ -145,6 +142,14 @@ def test_sizes_at_the_limit_pass(tmp_path, part, key, value):
     cells = emit.read_sizes(sizes_file(tmp_path, both_cells(part, key, value))).cells
     for cell in CELLS:
         assert getattr(cells[cell][part], key) == value
+
+
+def test_reader_takes_ota2_that_is_not_ota1_doubled(tmp_path):
+    # the doubling rule is a test of the committed sizes, so that a planted width swap is built and judged
+    def swap(raw):
+        raw["ota_gm1"], raw["ota_gm2"] = raw["ota_gm2"], raw["ota_gm1"]
+    cells = emit.read_sizes(sizes_file(tmp_path, swap)).cells
+    assert cells["ota_gm1"]["tail"].fingers == 2 * cells["ota_gm2"]["tail"].fingers
 
 
 # schematic connectivity
@@ -389,3 +394,163 @@ def test_bias_schematic_pin_order(core):
 
 def test_committed_bias_schematic_matches_the_sizes(core):
     assert (SCHEMATICS / f"{BIAS}.sch").read_text() == emit.bias_schematic(core)
+
+
+# capacitor arrays
+
+FILTER = emit.FILTER_CELL
+
+
+def test_committed_capacitors_read_back():
+    raw = committed()[FILTER]
+    capacitors = emit.read_sizes(SIZES).capacitors
+    assert sorted(capacitors) == sorted(emit.CAPACITORS)
+    for name, unit in capacitors.items():
+        entry = raw[name]
+        assert unit == emit.Capacitor(entry["model"], entry["w_um"], entry["l_um"], entry["units"])
+
+
+def test_sizes_without_capacitors(tmp_path):
+    assert emit.read_sizes(sizes_file(tmp_path, remover(FILTER))).capacitors is None
+
+
+SIDE_OVER = emit.CAPACITOR_SIDE_MAX_UM * (1 + STEP)
+SIDE_UNDER = emit.CAPACITOR_SIDE_MIN_UM * (1 - STEP)
+
+
+@pytest.mark.parametrize("edit, quantity", [
+    pytest.param(setter(FILTER, value=8), FILTER, id="not-a-table"),
+    pytest.param(remover(FILTER, "c2"), f"{FILTER}.c2", id="missing-c2"),
+    pytest.param(setter(FILTER, "c3", value=committed()[FILTER]["c1"]), f"{FILTER}.c3", id="unknown-capacitor"),
+    *[pytest.param(remover(FILTER, "c1", key), f"{FILTER}.c1.{key}", id=f"missing-{key}")
+      for key in ("model", "w_um", "l_um", "units")],
+    pytest.param(setter(FILTER, "c1", "m", value=2), f"{FILTER}.c1.m", id="unknown-key"),
+    pytest.param(setter(FILTER, "c1", "model", value="cap_mim_m3_2"), f"{FILTER}.c1.model", id="other-model"),
+    pytest.param(setter(FILTER, "c2", "model", value="nokit_cap"), f"{FILTER}.c2.model", id="unknown-model"),
+    pytest.param(setter(FILTER, "c1", "w_um", value=SIDE_OVER), f"{FILTER}.c1.w_um", id="w-over"),
+    pytest.param(setter(FILTER, "c2", "l_um", value=SIDE_OVER), f"{FILTER}.c2.l_um", id="l-over"),
+    pytest.param(setter(FILTER, "c1", "l_um", value=SIDE_UNDER), f"{FILTER}.c1.l_um", id="l-under"),
+    pytest.param(setter(FILTER, "c1", "w_um", value="24"), f"{FILTER}.c1.w_um", id="w-text"),
+    pytest.param(setter(FILTER, "c2", "units", value=0), f"{FILTER}.c2.units", id="units-0"),
+    pytest.param(setter(FILTER, "c2", "units", value=8.0), f"{FILTER}.c2.units", id="units-float"),
+    pytest.param(setter(FILTER, "c1", "units", value=True), f"{FILTER}.c1.units", id="units-true"),
+])
+def test_bad_capacitor_sizes(tmp_path, edit, quantity):
+    with pytest.raises(SpecificationError, match=f"^{re.escape(quantity)}: "):
+        emit.read_sizes(sizes_file(tmp_path, edit))
+
+
+@pytest.mark.parametrize("key, value", [
+    ("w_um", emit.CAPACITOR_SIDE_MAX_UM), ("l_um", emit.CAPACITOR_SIDE_MIN_UM),
+])
+def test_capacitor_sides_at_the_limit_pass(tmp_path, key, value):
+    capacitors = emit.read_sizes(sizes_file(tmp_path, setter(FILTER, "c2", key, value=value))).capacitors
+    assert getattr(capacitors["c2"], key) == value
+
+
+# top schematic
+
+INSTANCE = re.compile(r"^C \{(\w+)\.sym\} (-?\d+) (-?\d+) 0 0 \{name=(\w+)\}$")
+SYMBOL_PIN = re.compile(r"^B 5 (-?[\d.]+) (-?[\d.]+) (-?[\d.]+) (-?[\d.]+) \{name=([\w\[\]:]+) dir=(\w+)\}$")
+FILTER_PINS = [("ipin", "vin"), ("opin", "out"), ("ipin", "trim[5:0]"), ("iopin", "vdd"), ("iopin", "vss")]
+
+
+def symbol_points(text):
+    points = []
+    for match in map(SYMBOL_PIN.match, text.splitlines()):
+        if match:
+            left, top, right, bottom = map(float, match.groups()[:4])
+            points.append((match.group(5), (round((left + right) / 2), round((top + bottom) / 2))))
+    return points
+
+
+def read_filter(text):
+    """The cell instances with the net on each pin, read through the committed symbols, and the kit devices
+    with the net on each pin."""
+    labels = {}
+    for match in map(LABEL.match, text.splitlines()):
+        if match:
+            labels[int(match.group(1)), int(match.group(2))] = match.group(3)
+    instances, devices = {}, {}
+    for line in text.splitlines():
+        match = INSTANCE.match(line)
+        if match and match.group(1) != "lab_pin":
+            cell, x, y, name = match.group(1), int(match.group(2)), int(match.group(3)), match.group(4)
+            points = symbol_points((SCHEMATICS / f"{cell}.sym").read_text())
+            instances[name] = (cell, {pin: labels.pop((x + dx, y + dy)) for pin, (dx, dy) in points})
+        match = DEVICE.match(line)
+        if match:
+            model, x, y, _, _, attributes = match.groups()
+            properties = dict(field.split("=", 1) for field in attributes.split())
+            devices[properties["name"]] = (model, properties, {
+                pin: labels.pop((int(x) + dx, int(y) + dy)) for pin, (dx, dy) in PIN_POINTS["cap"].items()})
+    assert not labels, f"labels on no pin: {labels}"
+    return instances, devices
+
+
+@pytest.fixture(scope="module")
+def sizes():
+    return emit.read_sizes(SIZES)
+
+
+def test_filter_is_the_section_b_lowpass(sizes):
+    instances, _ = read_filter(emit.filter_schematic(sizes))
+    assert instances == {
+        "x1": ("ota_gm1", {"inp": "vin", "inn": "out", "out": "v1", "vbn": "vbn1", "vdd": "vdd", "vss": "vss"}),
+        "x2": ("ota_gm2", {"inp": "v1", "inn": "out", "out": "out", "vbn": "vbn2", "vdd": "vdd", "vss": "vss"}),
+        "xbias": ("bias_gm", {"vbn1": "vbn1", "vbn2": "vbn2", "trim[5:0]": "trim[5:0]", "vdd": "vdd",
+                              "vss": "vss"}),
+    }
+
+
+def test_reader_sees_swapped_ota_inputs(sizes):
+    text = emit.filter_schematic(sizes).replace("{name=l1 lab=vin}", "{name=l1 lab=swap}")
+    instances, _ = read_filter(text)
+    assert instances["x1"][1]["inp"] == "swap"
+
+
+def test_filter_capacitor_units(sizes):
+    _, devices = read_filter(emit.filter_schematic(sizes))
+    for name, node in emit.CAPACITOR_NODES.items():
+        unit = sizes.capacitors[name]
+        found = {key: value for key, value in devices.items() if key.startswith(f"{name.upper()}_")}
+        assert len(found) == unit.units
+        for model, properties, terminals in found.values():
+            assert model == properties["model"] == emit.CAPACITOR_MODEL
+            assert float(properties["W"]) == unit.w_um and float(properties["L"]) == unit.l_um
+            assert properties["MF"] == "1"
+            # top plate on the node, bottom plate on ground
+            assert terminals == {"c0": node, "c1": "vss"}
+
+
+def test_filter_pin_order(sizes):
+    assert pin_labels(emit.filter_schematic(sizes)) == FILTER_PINS
+
+
+def test_filter_needs_bias_and_capacitors(sizes):
+    with pytest.raises(SpecificationError, match=f"^{FILTER}: "):
+        emit.filter_schematic(dataclasses.replace(sizes, capacitors=None))
+    with pytest.raises(SpecificationError, match=f"^{FILTER}: "):
+        emit.filter_schematic(dataclasses.replace(sizes, bias=None))
+
+
+@pytest.mark.parametrize("cell, pins", [
+    ("ota_gm1", emit.OTA_PINS), ("ota_gm2", emit.OTA_PINS), ("bias_gm", emit.BIAS_PINS),
+    (FILTER, emit.FILTER_PINS),
+])
+def test_symbol_pins_in_port_order(cell, pins):
+    text = (SCHEMATICS / f"{cell}.sym").read_text()
+    assert text == emit.symbol(pins)
+    assert [name for name, _ in symbol_points(text)] == [pin for pin, _ in pins]
+    directions = re.findall(r"dir=(\w+)", text)
+    assert directions == [emit.PIN_DIRECTIONS[kind] for _, kind in pins]
+
+
+def test_committed_filter_schematic_matches_the_sizes(sizes):
+    assert (SCHEMATICS / f"{FILTER}.sch").read_text() == emit.filter_schematic(sizes)
+
+
+def test_writer_skips_the_filter_without_capacitors(tmp_path):
+    written = emit.write_schematics(sizes_file(tmp_path, remover(FILTER)), tmp_path / "out")
+    assert sorted(path.name for path in written) == sorted(
+        f"{cell}.{kind}" for cell in ("ota_gm1", "ota_gm2", "bias_gm") for kind in ("sch", "sym"))

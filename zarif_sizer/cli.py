@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import bias as bias_core, emit, transconductor
+from . import bias as bias_core, emit, predict, transconductor
 from .amplitude import check_band, check_test_signal, max_input_amplitude, node_windows, peak_magnitude, window_bound
 from .errors import SpecificationError, require_positive
 from .prototype import APPROXIMATIONS, COEFFICIENTS, KINDS, Biquad, design
@@ -22,10 +22,6 @@ def size(specification_path, out_dir):
     sizing = section.size(biquad, spec.c1_f, spec.c2_f)
     network = section.network(sizing)
     design = transconductor.design(sizing.gm, biquad.f0, sizing, spec.vdd_v)
-    bias = bias_core.design(design, spec.vdd_v)
-    problems = bias_core.verify(bias)
-    if problems:
-        raise SpecificationError("bias core", "; ".join(problems))
     budget = transconductor.Budget()
     nominal = transconductor.NOMINAL
 
@@ -95,14 +91,22 @@ def size(specification_path, out_dir):
               f"({signal.window.value * 1e3:.4g} mV) and {spec.margin:g} times inside the tail-current bound "
               f"({signal.current.value * 1e3:.4g} mV)."]
 
+    # the bias and the filter take most of the run, so they come after the checks of the transconductors
+    bias = bias_core.design(design, spec.vdd_v)
+    problems = bias_core.verify(bias)
+    if problems:
+        raise SpecificationError("bias core", "; ".join(problems))
+    prediction = predict.predict(design, bias, spec)
     lines += _bias_lines(bias)
+    lines += _filter_lines(prediction, spec.load_f)
 
     out = Path(out_dir)
     out.mkdir(parents=True, exist_ok=True)
-    written = {f"{spec.name}.sizes.toml": emit.sizes_text(design, specification_path, bias.sizes),
+    written = {f"{spec.name}.sizes.toml": emit.sizes_text(design, specification_path, bias.sizes,
+                                                          capacitors=prediction.capacitors),
                f"{spec.name}.predicted.toml": emit.predicted_text(design, specification_path, transconductor.CORNERS,
                                                                   transconductor.TEMPERATURES_C, bias,
-                                                                  bias_core.CORNERS),
+                                                                  bias_core.CORNERS, prediction),
                f"{spec.name}.md": "\n".join(lines) + "\n"}
     for name, text in written.items():
         (out / name).write_text(text)
@@ -121,6 +125,28 @@ def _bias_lines(bias):
         lines.append(f"| {corner}, {temperature:g} C | {item.core_current_ua:.3g} | {item.gm_r:.3f} | {item.gm1_us:.4g} "
                      f"| {item.gm2_us:.4g} | {bias.drift[corner, temperature]:.4f} | {item.least_code_ratio:.3f} "
                      f"| {item.greatest_code_ratio:.3f} | {item.largest_step:.2%} | {item.supply_current_ua:.3g} |")
+    return lines
+
+
+def _filter_lines(prediction, load_f):
+    lines = ["", f"Filter {emit.FILTER_CELL}: C1 and C2 pre-distorted for finite gain, the mirror doublet, the pair's "
+             f"delay, the node parasitics and the {load_f * 1e12:g} pF load, so that f-3dB after the trim is "
+             f"{prediction.f0_hz / 1e6:g} MHz at tt, 27 C. With the units as drawn it is {prediction.f3db_residual:+.3%} "
+             "off there. The parasitics are at tt, 27 C.", "",
+             "| capacitor | node | wanted (pF) | drawn (pF) | units | unit side (um) | gates (fF) | drains (fF) "
+             "| wiring (fF) |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for name, node in emit.CAPACITOR_NODES.items():
+        unit, parts = prediction.capacitors[name], prediction.parasitics_f[node]
+        lines.append(f"| {name.upper()} | {node} | {prediction.wanted_f[name] * 1e12:.4f} "
+                     f"| {prediction.drawn_f[name] * 1e12:.4f} | {unit.units} | {unit.w_um:g} | {parts['gate'] * 1e15:.0f} "
+                     f"| {parts['drain'] * 1e15:.1f} | {parts['wiring'] * 1e15:.0f} |")
+    lines += ["", "The trim code puts the -90 degree point of out nearest f0 at 27 C and is held over temperature:", "",
+              "| corner | trim code | f90 (kHz) | Q | f-3dB (kHz) | gain at 10 kHz (dB) | supply (uA) |",
+              "|---|---|---|---|---|---|---|"]
+    for (corner, temperature), item in prediction.figures.items():
+        lines.append(f"| {corner}, {temperature:g} C | {item.trim_code} | {item.f90_hz / 1e3:.1f} | {item.q:.4f} "
+                     f"| {item.f3db_hz / 1e3:.1f} | {item.passband_gain_db:.3f} | {item.supply_current_ua:.1f} |")
     return lines
 
 

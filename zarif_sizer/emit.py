@@ -48,12 +48,23 @@ class Bias:
 
 
 @dataclass(frozen=True)
+class Capacitor:
+    """An array of equal cap_mim_m3_1 units, each w_um by l_um, top plates on the node and bottom plates on vss."""
+
+    model: str
+    w_um: float
+    l_um: float
+    units: int
+
+
+@dataclass(frozen=True)
 class Sizes:
     cells: dict
     gm_us: dict
     finger_current_ua: float
     vcm_v: float
     bias: Bias = None
+    capacitors: dict = None
 
 
 def read_sizes(path):
@@ -73,9 +84,9 @@ def read_sizes(path):
     if not isinstance(bias, dict):
         raise SpecificationError("bias", f"no [bias] table in {path}")
     values = {key: require_positive(f"bias.{key}", bias.get(key)) for key in ("finger_current_ua", "vcm_v")}
-    _check_doubling(cells)
     core = _bias(raw.get(BIAS_CELL), path) if BIAS_CELL in raw else None
-    return Sizes(cells, gm_us, values["finger_current_ua"], values["vcm_v"], core)
+    capacitors = _capacitors(raw.get(FILTER_CELL), path) if FILTER_CELL in raw else None
+    return Sizes(cells, gm_us, values["finger_current_ua"], values["vcm_v"], core, capacitors)
 
 
 def _part(table, cell, part, models=PART_MODELS):
@@ -107,15 +118,6 @@ def _known_keys(quantity, table, known):
     for key in table:
         if key not in known:
             raise SpecificationError(f"{quantity}.{key}", f"is not one of {', '.join(sorted(known))}")
-
-
-def _check_doubling(cells):
-    one, two = cells["ota_gm1"], cells["ota_gm2"]
-    for part in OTA_PARTS:
-        a, b = one[part], two[part]
-        if (a.model, a.w_um, a.l_um) != (b.model, b.w_um, b.l_um) or b.fingers != 2 * a.fingers:
-            raise SpecificationError(
-                f"ota_gm2.{part}", f"must repeat ota_gm1.{part} with twice the fingers ({a.fingers} against {b.fingers})")
 
 
 BIAS_CELL = "bias_gm"
@@ -198,6 +200,42 @@ def _bias(table, path):
     return Bias(parts, fixed, bits, unit, upper, lower, isolation, code,
                 require_positive(f"{BIAS_CELL}.resistance_ohm", table.get("resistance_ohm")),
                 require_positive(f"{BIAS_CELL}.lsb_ohm", table.get("lsb_ohm")))
+
+
+FILTER_CELL = "gmc_lpf"
+CAPACITORS = ("c1", "c2")
+CAPACITOR_MODEL = "cap_mim_m3_1"
+CAPACITOR_KEYS = ("model", "w_um", "l_um", "units")
+# the unit side is held to 30 um so that the array's plates stay short against their spread in thickness
+CAPACITOR_SIDE_MAX_UM = 30.0
+CAPACITOR_SIDE_MIN_UM = 2.0
+FILTER_PINS = (("vin", "ipin"), ("out", "opin"), (f"trim[{TRIM_BITS - 1}:0]", "ipin"), ("vdd", "iopin"),
+               ("vss", "iopin"))
+
+
+def _capacitors(table, path):
+    if not isinstance(table, dict):
+        raise SpecificationError(FILTER_CELL, f"is not a table in {path}")
+    _known_keys(FILTER_CELL, table, CAPACITORS)
+    found = {}
+    for name in CAPACITORS:
+        quantity = f"{FILTER_CELL}.{name}"
+        entry = table.get(name)
+        if not isinstance(entry, dict):
+            raise SpecificationError(quantity, "is missing")
+        _known_keys(quantity, entry, CAPACITOR_KEYS)
+        if entry.get("model") != CAPACITOR_MODEL:
+            raise SpecificationError(f"{quantity}.model", f"{entry.get('model')!r} is not {CAPACITOR_MODEL}")
+        sides = []
+        for key in ("w_um", "l_um"):
+            side = require_finite(f"{quantity}.{key}", entry.get(key))
+            if not CAPACITOR_SIDE_MIN_UM <= side <= CAPACITOR_SIDE_MAX_UM:
+                raise SpecificationError(f"{quantity}.{key}", f"must lie from {CAPACITOR_SIDE_MIN_UM:g} to "
+                                         f"{CAPACITOR_SIDE_MAX_UM:g}, got {side:g}")
+            sides.append(side)
+        units = _integer(f"{quantity}.units", entry.get("units"), 1)
+        found[name] = Capacitor(CAPACITOR_MODEL, *sides, units)
+    return found
 
 
 def trim_node(bit):
@@ -337,18 +375,94 @@ def bias_schematic(bias):
     return "\n".join(lines) + "\n"
 
 
+SYMBOL_PIN_X = -80
+SYMBOL_PITCH = 20
+PIN_DIRECTIONS = {"ipin": "in", "opin": "out", "iopin": "inout"}
+
+
+def symbol_pins(pins):
+    """(pin, x, y) of each pin of a cell's symbol, in the order of the cell's ports, all on the left side."""
+    return [(pin, SYMBOL_PIN_X, SYMBOL_PITCH * index) for index, (pin, _) in enumerate(pins)]
+
+
+def symbol(pins):
+    bottom = SYMBOL_PITCH * len(pins)
+    lines = ["v {xschem version=3.4.5 file_version=1.2}", "G {}",
+             'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}', "V {}", "S {}", "E {}",
+             f"T {{{GENERATED}}} -60 {bottom + 10} 0 0 0.2 0.2 {{}}",
+             f"L 4 -60 -20 60 -20 {{}}", f"L 4 60 -20 60 {bottom} {{}}", f"L 4 60 {bottom} -60 {bottom} {{}}",
+             f"L 4 -60 {bottom} -60 -20 {{}}", "T {@symname} -50 -40 0 0 0.3 0.3 {}", "T {@name} 65 -40 0 0 0.2 0.2 {}"]
+    for (pin, kind), (_, x, y) in zip(pins, symbol_pins(pins)):
+        lines += [f"L 4 {x} {y} -60 {y} {{}}",
+                  f"B 5 {x - 2.5} {y - 2.5} {x + 2.5} {y + 2.5} {{name={pin} dir={PIN_DIRECTIONS[kind]}}}",
+                  f"T {{{pin}}} -55 {y - 7} 0 0 0.2 0.2 {{}}"]
+    return "\n".join(lines) + "\n"
+
+
+def filter_instances():
+    """Every cell instance of gmc_lpf as (name, cell, its ports, the nets on them), in the section (b) lowpass:
+    OTA1 compares the input with the output and charges C1 on v1, OTA2 compares v1 with the output and charges C2."""
+    trim = f"trim[{TRIM_BITS - 1}:0]"
+    return [
+        ("x1", "ota_gm1", OTA_PINS, {"inp": "vin", "inn": "out", "out": "v1", "vbn": "vbn1", "vdd": "vdd",
+                                     "vss": "vss"}),
+        ("x2", "ota_gm2", OTA_PINS, {"inp": "v1", "inn": "out", "out": "out", "vbn": "vbn2", "vdd": "vdd",
+                                     "vss": "vss"}),
+        ("xbias", BIAS_CELL, BIAS_PINS, {"vbn1": "vbn1", "vbn2": "vbn2", trim: trim, "vdd": "vdd", "vss": "vss"}),
+    ]
+
+
+# node of each capacitor's top plate
+CAPACITOR_NODES = {"c1": "v1", "c2": "out"}
+CAPACITOR_PINS = (("c0", 0, -30), ("c1", 0, 30))
+
+
+def capacitor_units(capacitors):
+    """(name, unit, top net) of every unit of C1 and C2; each unit's bottom plate is on vss."""
+    return [(f"{name.upper()}_{index + 1}", unit, CAPACITOR_NODES[name])
+            for name, unit in capacitors.items() for index in range(unit.units)]
+
+
+def filter_schematic(sizes):
+    if sizes.bias is None or sizes.capacitors is None:
+        raise SpecificationError(FILTER_CELL, "needs the bias_gm and capacitor tables in the sizes")
+    lines = _header(FILTER_PINS)
+    label = 0
+    for index, (name, cell, pins, nets) in enumerate(filter_instances()):
+        x, y = 300 * index, 0
+        lines.append(f"C {{{cell}.sym}} {x} {y} 0 0 {{name={name}}}")
+        for pin, dx, dy in symbol_pins(pins):
+            label += 1
+            lines.append(f"C {{lab_pin.sym}} {x + dx} {y + dy} 0 0 {{name=l{label} lab={nets[pin]}}}")
+    for index, (name, unit, top) in enumerate(capacitor_units(sizes.capacitors)):
+        x, y = 100 * (index % BIAS_COLUMNS), 300 + 150 * (index // BIAS_COLUMNS)
+        attributes = (f"name={name} model={unit.model} W={_number(unit.w_um)} L={_number(unit.l_um)} MF=1 "
+                      f"spiceprefix=X")
+        lines.append(f"C {{sky130_fd_pr/{unit.model}.sym}} {x} {y} 0 0 {{{attributes}}}")
+        for pin, dx, dy in CAPACITOR_PINS:
+            label += 1
+            net = top if pin == "c0" else "vss"
+            lines.append(f"C {{lab_pin.sym}} {x + dx} {y + dy} 0 0 {{name=l{label} lab={net}}}")
+    return "\n".join(lines) + "\n"
+
+
 def write_schematics(sizes_path, out_dir):
+    """The schematic and symbol of every cell that the sizes hold; gmc_lpf needs the bias and the capacitors."""
     sizes = read_sizes(sizes_path)
+    texts = {f"{cell}.sch": ota_schematic(sizes.cells[cell]) for cell in OTA_CELLS}
+    texts.update({f"{cell}.sym": symbol(OTA_PINS) for cell in OTA_CELLS})
+    if sizes.bias is not None:
+        texts[f"{BIAS_CELL}.sch"] = bias_schematic(sizes.bias)
+        texts[f"{BIAS_CELL}.sym"] = symbol(BIAS_PINS)
+        if sizes.capacitors is not None:
+            texts[f"{FILTER_CELL}.sch"] = filter_schematic(sizes)
+            texts[f"{FILTER_CELL}.sym"] = symbol(FILTER_PINS)
     out = Path(out_dir)
     out.mkdir(parents=True, exist_ok=True)
     written = []
-    for cell in OTA_CELLS:
-        path = out / f"{cell}.sch"
-        path.write_text(ota_schematic(sizes.cells[cell]))
-        written.append(path)
-    if sizes.bias is not None:
-        path = out / f"{BIAS_CELL}.sch"
-        path.write_text(bias_schematic(sizes.bias))
+    for name, text in texts.items():
+        path = out / name
+        path.write_text(text)
         written.append(path)
     return written
 
@@ -361,7 +475,7 @@ def _toml_number(value, digits=4):
     return f"{value:.{digits}g}"
 
 
-def sizes_text(design, specification, bias=None):
+def sizes_text(design, specification, bias=None, capacitors=None):
     lines = [f"# Transconductor sizes of the filter. {SIZES_NOTE.format(specification=specification)}",
              "# The schematics and the layout are made from this file, and a test holds the bench bias to it.",
              "# w_um is the width of one finger and fingers counts the fingers of one device.", ""]
@@ -377,6 +491,13 @@ def sizes_text(design, specification, bias=None):
               f"vcm_v = {_toml_number(design.vcm_v)}", ""]
     if bias is not None:
         lines += _bias_text(bias)
+    if capacitors is not None:
+        lines += ["# C1 on v1 and C2 on out, each an array of equal units with the bottom plate on vss;",
+                  "# w_um and l_um are the sides of one unit."]
+        for name in CAPACITORS:
+            unit = capacitors[name]
+            lines += [f"[{FILTER_CELL}.{name}]", f'model = "{unit.model}"', f"w_um = {_number(unit.w_um)}",
+                      f"l_um = {_number(unit.l_um)}", f"units = {unit.units}", ""]
     return "\n".join(lines)
 
 
@@ -420,11 +541,12 @@ BIAS_FIGURES = (
     ("tail_vds_v", 4), ("least_code_ratio", 4), ("greatest_code_ratio", 4), ("largest_step", 3), ("least_step", 3))
 
 
-def predicted_text(design, specification, corners, temperatures, bias=None, bias_corners=()):
+def predicted_text(design, specification, corners, temperatures, bias=None, bias_corners=(), prediction=None):
     def row(values, digits):
         return "[" + ", ".join(_toml_number(value, digits) for value in values) + "]"
 
-    lines = [f"# Predicted figures of the transconductors. {SIZES_NOTE.format(specification=specification)}",
+    lines = [f"# Predicted figures of the filter, its transconductors and its bias. "
+             f"{SIZES_NOTE.format(specification=specification)}",
              "# Each list runs over temperatures_c. The OTA figures are at VCM with the output held there and the",
              "# tail mirrored from one finger carrying finger_current_ua; noise is referred to the input.",
              f"temperatures_c = {row(temperatures, 3)}",
@@ -460,5 +582,32 @@ def predicted_text(design, specification, corners, temperatures, bias=None, bias
                 values = [getattr(bias.figures[corner, temperature], name) for temperature in temperatures]
                 lines.append(f"{name} = {row(values, digits)}")
             lines.append(f"gm1_drift = {row([bias.drift[corner, temperature] for temperature in temperatures], 4)}")
+            lines.append("")
+    if prediction is not None:
+        lines += ["# The filter: C1 and C2 pre-distorted for finite gain, the mirror doublet, the pair's delay, the node",
+                  "# parasitics and the load, so that f-3dB after the trim is f0 at tt, 27 C, then drawn as units of",
+                  "# cap_mim_m3_1. f3db_residual is f-3dB at tt, 27 C with the units as drawn, over f0, less 1.",
+                  "[filter.capacitors]"]
+        for name in CAPACITORS:
+            lines += [f"{name}_wanted_pf = {_toml_number(prediction.wanted_f[name] * 1e12, 6)}",
+                      f"{name}_drawn_pf = {_toml_number(prediction.drawn_f[name] * 1e12, 6)}",
+                      f"{name}_units = {prediction.capacitors[name].units}",
+                      f"{name}_side_um = {_number(prediction.capacitors[name].w_um)}"]
+        lines += [f"f3db_residual = {_toml_number(prediction.f3db_residual, 3)}", "",
+                  "# capacitance on each node at tt, 27 C and the nominal code: the gates of the OTA inputs on it (half",
+                  "# of each reaches the pair's other input), the drains of the OTA output on it and the wiring",
+                  "[filter.parasitics_ff]"]
+        for node, parts in prediction.parasitics_f.items():
+            lines += [f"{node}_{part} = {_toml_number(value * 1e15, 4)}" for part, value in parts.items()]
+        lines += ["", "# The trim code puts f90, the -90 degree point of out, nearest f0 at 27 C and is held at every",
+                  "# temperature. q is the gain at f90 over the DC gain, f-3dB is taken against the DC gain, the",
+                  "# passband gain is at 10 kHz, and the supply counts the bias core with its feeds and both tails,",
+                  "# all moved with the trimmed gm (the VCM divider is not counted).", ""]
+        for corner in bias_corners:
+            lines.append(f"[filter.{corner}]")
+            for name, digits in (("trim_code", 2), ("f90_hz", 6), ("q", 4), ("f3db_hz", 6), ("passband_gain_db", 3),
+                                 ("supply_current_ua", 4)):
+                values = [getattr(prediction.figures[corner, temperature], name) for temperature in temperatures]
+                lines.append(f"{name} = {row(values, digits)}")
             lines.append("")
     return "\n".join(lines)
