@@ -31,6 +31,20 @@ proc draw_res {name model w l} {
     sky130::sky130_fd_pr__${model}_draw $params
 }
 
+# one MIM unit, bottom plate (met3) contacted to met4 at its right side; the top plate's contacts and met4 cover
+# the given percentage of its width, a strip down its middle
+proc draw_cap {name model w l coverage} {
+    load $name
+    box 0 0 0 0
+    set params [sky130::sky130_fd_pr__${model}_defaults]
+    dict set params w $w
+    dict set params l $l
+    dict set params nx 1
+    dict set params ny 1
+    dict set params ccov $coverage
+    sky130::sky130_fd_pr__${model}_draw [sky130::sky130_fd_pr__${model}_check $params]
+}
+
 # one contact of substrate or well tap, tiled by the placement into a strip
 proc draw_tap {name type} {
     load $name
@@ -61,6 +75,7 @@ while {[gets $handle line] >= 0} {
     switch -- $kind {
         mos {draw_mos $name {*}[lrange $line 2 end]}
         res {draw_res $name {*}[lrange $line 2 end]}
+        cap {draw_cap $name {*}[lrange $line 2 end]}
         tap {draw_tap $name [lindex $line 2]}
         default {
             puts stderr "devices.tcl: unknown device kind '$kind' in $list_path"

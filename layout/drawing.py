@@ -1,3 +1,4 @@
+import math
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -9,6 +10,7 @@ LAYERS = {
     "li": (67, 20), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
     "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "npc": (95, 20),
+    "capm": (89, 44),
 }
 LABEL_MET4 = (71, 5)
 
@@ -41,6 +43,10 @@ TAP_SLOT = 900
 TAP_MARGIN = 700
 NWELL_TAP_ENCLOSURE = 300
 
+# the top plate's contact strip of a MIM unit, and the inset of the generator's contacts from the cap plate's edge
+TOP_PLATE_STRIP_UM = 2.0
+CAP_CONTACT_INSET_UM = 0.2
+
 # most and least fingers in one row of a folded device
 FOLD_MOST = 12
 FOLD_LEAST = 4
@@ -58,6 +64,10 @@ def device_name(model, w_um, l_um, fingers):
 
 def resistor_name(model, l_um):
     return f"{model}_l{number(l_um)}"
+
+
+def capacitor_name(model, w_um, l_um):
+    return f"{model}_w{number(w_um)}_l{number(l_um)}"
 
 
 @dataclass
@@ -110,6 +120,31 @@ class Bar:
     @property
     def line(self):
         return f"res {self.name} {self.model} {self.w_um:g} {self.l_um:g}"
+
+
+@dataclass(frozen=True)
+class CapUnit:
+    """One MIM unit as the kit's generator draws it, repeated by the placement into an array."""
+
+    model: str
+    w_um: float
+    l_um: float
+
+    @property
+    def name(self):
+        return capacitor_name(self.model, self.w_um, self.l_um)
+
+    @property
+    def coverage(self):
+        """Percentage of the top plate's width that its contacts and met4 cover, for a strip of about
+        TOP_PLATE_STRIP_UM. Magic's extraction counts met4 over met3 under the cap plate, which the plate shields
+        on silicon, so a full met4 top plate would add some 0.08 fF/um2 that is not there."""
+        usable = self.w_um - 2 * CAP_CONTACT_INSET_UM
+        return min(100, math.ceil(100 * TOP_PLATE_STRIP_UM / usable))
+
+    @property
+    def line(self):
+        return f"cap {self.name} {self.model} {self.w_um:g} {self.l_um:g} {self.coverage}"
 
 
 @dataclass
@@ -227,6 +262,16 @@ class BarGeometry:
     top_pad: db.Box
 
 
+@dataclass
+class CapGeometry:
+    """A MIM unit: the cap layer, the bottom plate (met3), the top plate and the bottom plate's contact strip (met4)."""
+
+    capm: db.Box
+    bottom: db.Box
+    top: db.Box
+    strip: db.Box
+
+
 class Builder:
     def __init__(self, device_dir):
         self.layout = db.Layout()
@@ -251,6 +296,8 @@ class Builder:
         self.cells[name] = cell
         if name.startswith("res_"):
             self.geometry[name] = self.analyse_bar(cell, name)
+        elif name.startswith("cap_"):
+            self.geometry[name] = self.analyse_cap(cell, name)
         else:
             self.geometry[name] = self.analyse(cell, name)
         return cell
@@ -281,6 +328,21 @@ class Builder:
         if len(pads) != 2:
             sys.exit(f"place.py: {name} does not show the two end contacts that the generator draws")
         return BarGeometry(cell.bbox(), pads[0], pads[1])
+
+    def analyse_cap(self, cell, name):
+        def boxes(layer):
+            return [box.bbox() for box in db.Region(cell.begin_shapes_rec(self.layer[layer])).each()]
+        capm, bottom, metal4 = boxes("capm"), boxes("met3"), boxes("met4")
+        if len(capm) != 1 or len(bottom) != 1 or len(metal4) != 2:
+            sys.exit(f"place.py: {name} does not show the one cap plate, bottom plate and two met4 pieces that the "
+                     f"generator draws")
+        capm, bottom = capm[0], bottom[0]
+        inside = [box for box in metal4 if capm.contains(box.center())]
+        right = [box for box in metal4 if box.left > capm.right]
+        if len(inside) != 1 or len(right) != 1 or not (bottom.contains(capm.p1) and bottom.contains(capm.p2)):
+            sys.exit(f"place.py: {name} does not have its top plate over the cap plate and its bottom plate contact "
+                     f"on its right")
+        return CapGeometry(capm, bottom, inside[0], right[0])
 
     def box(self, cell, layer, left, bottom, right, top):
         cell.shapes(self.layer[layer]).insert(db.Box(int(left), int(bottom), int(right), int(top)))
@@ -486,6 +548,9 @@ class CellLayout:
             if not ys:
                 sys.exit(f"place.py: {self.name} has no wire of the net {net}")
         trunk_x = self.trunk_columns(spans)
+        # the level above takes each port from one of its trunk's tracks or tap rows, carried on out to the right
+        self.trunk_x = trunk_x
+        self.exits = {net: sorted(ys) for net, ys in spans.items()}
         tap_left = self.extent.left
         tap_right = max(trunk_x.values()) + TRUNK_WIDTH
 
@@ -569,9 +634,39 @@ class CellLayout:
         return left + count * TAP_PITCH
 
 
-def draw(device_dir, name, rows, ports):
-    builder = Builder(device_dir)
+def draw_cell(builder, name, rows, ports):
+    """One cell placed and wired into the builder's layout, where the block above can take it as a subcell."""
     cell = CellLayout(builder, name, rows, ports)
     cell.place()
     cell.route()
-    return builder.layout
+    return cell
+
+
+class Wires:
+    """Straight wires, via3 contacts and port labels drawn into one cell, in its own nm."""
+
+    def __init__(self, builder, cell):
+        self.b = builder
+        self.cell = cell
+
+    def box(self, layer, box):
+        self.cell.shapes(self.b.layer[layer]).insert(box)
+
+    def horizontal(self, layer, x1, x2, y, width=TRUNK_WIDTH):
+        """A wire from x1 to x2 along y, running on past both ends by half its width."""
+        half = width // 2
+        self.box(layer, db.Box(min(x1, x2) - half, y - half, max(x1, x2) + half, y + half))
+
+    def vertical(self, layer, x, y1, y2, width=TRUNK_WIDTH):
+        half = width // 2
+        self.box(layer, db.Box(x - half, min(y1, y2) - half, x + half, max(y1, y2) + half))
+
+    def via3(self, x, y):
+        """A via3 with its met3 and met4 landings, each the width of a trunk."""
+        half = TRUNK_WIDTH // 2
+        for layer in ("met3", "met4"):
+            self.box(layer, db.Box(x - half, y - half, x + half, y + half))
+        self.box("via3", db.Box(x - VIA3 // 2, y - VIA3 // 2, x + VIA3 // 2, y + VIA3 // 2))
+
+    def label(self, net, x, y):
+        self.cell.shapes(self.b.label_layer).insert(db.Text(net, db.Trans(int(x), int(y))))

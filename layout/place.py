@@ -2,11 +2,13 @@ import argparse
 import sys
 from pathlib import Path
 
+import klayout.db as db
 from zarif_sizer import emit
 from zarif_sizer.errors import SpecificationError
 
 import bias_cell
 import drawing
+import filter_cell
 import ota_cell
 
 
@@ -17,6 +19,8 @@ def read_sizes(path):
         sys.exit(f"place.py: {error}")
     if sizes.bias is None:
         sys.exit(f"place.py: sizes file {path} has no [{emit.BIAS_CELL}] table")
+    if sizes.capacitors is None:
+        sys.exit(f"place.py: sizes file {path} has no [{emit.FILTER_CELL}] capacitor tables")
     return sizes
 
 
@@ -36,19 +40,33 @@ def write_device_list(sizes, path):
         for row in rows:
             for device in drawing.row_cells(row):
                 lines[device.name] = device.line
+    for unit in filter_cell.cap_units(sizes.capacitors):
+        lines[unit.name] = unit.line
     lines["ptap"] = "tap ptap p"
     lines["ntap"] = "tap ntap n"
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines.values()) + "\n")
 
 
+def write_cell(builder, cell, path):
+    options = db.SaveLayoutOptions()
+    options.select_cell(cell.cell_index())
+    builder.layout.write(str(path), options)
+    print(f"place.py: wrote {path}")
+
+
 def build(sizes_path, device_dir, out_dir):
+    """Each cell in its own GDS, and gmc_lpf with the same three cells as its subcells."""
+    sizes = read_sizes(sizes_path)
     out = Path(out_dir)
     out.mkdir(parents=True, exist_ok=True)
-    for cell, rows in cell_rows(read_sizes(sizes_path)).items():
-        layout = drawing.draw(device_dir, cell, rows, cell_ports(cell))
-        layout.write(str(out / f"{cell}.gds"))
-        print(f"place.py: wrote {out / (cell + '.gds')}")
+    builder = drawing.Builder(device_dir)
+    cells = {}
+    for cell, rows in cell_rows(sizes).items():
+        cells[cell] = drawing.draw_cell(builder, cell, rows, cell_ports(cell))
+        write_cell(builder, cells[cell].top, out / f"{cell}.gds")
+    block = filter_cell.draw(builder, sizes, cells)
+    write_cell(builder, block.top, out / f"{emit.FILTER_CELL}.gds")
 
 
 def main(argv=None):

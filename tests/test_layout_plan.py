@@ -230,7 +230,8 @@ def test_device_list_names_each_variant_once(tmp_path, sizes, rows):
     names = [line.split()[1] for line in lines]
     assert len(names) == len(set(names))
     drawn = {cell.name for cell_rows in rows.values() for row in cell_rows for cell in drawing.row_cells(row)}
-    assert set(names) == drawn | {"ptap", "ntap"}
+    units = {drawing.capacitor_name(cap.model, cap.w_um, cap.l_um) for cap in sizes.capacitors.values()}
+    assert set(names) == drawn | units | {"ptap", "ntap"}
     assert {
         "mos nfet_lvt_w4_l4_nf8 nfet_01v8_lvt 4 4 8",
         "mos pfet_lvt_w2_l1_nf1 pfet_01v8_lvt 2 1 1",

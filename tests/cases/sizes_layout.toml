@@ -1,4 +1,5 @@
-# Sizes for the layout plan tests: tails long enough to fold, and a bias_gm table.
+# Sizes for the layout plan tests: tails long enough to fold, a bias_gm table, and capacitor arrays of
+# unequal unit counts with a unit that is not square.
 # w_um is the width of one finger and fingers counts the fingers of one device.
 
 [ota_gm1]
@@ -172,3 +173,15 @@ lower = 6
 model = "res_high_po_1p41"
 w_um = 1.41
 l_um = 10
+
+[gmc_lpf.c1]
+model = "cap_mim_m3_1"
+w_um = 28
+l_um = 26.5
+units = 6
+
+[gmc_lpf.c2]
+model = "cap_mim_m3_1"
+w_um = 20.1
+l_um = 20.1
+units = 11
