@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of ``gmc_lpf`` was reviewed once before any design work. The review worked from the requirements and the plan by reading, hand calculation and single-device ngspice runs, and simulated no transconductor, bias core or whole filter. A second review of the plan, by reading alone, added the case S1. Two later reviews added R9 to R13. A review of the first landing, by calculation and by reading the landed code, added R9 and R10. A review of the bias, trim and block plan worked concrete cases through schematic-level ngspice runs of a constant-gm core feeding the two transconductors, and added R11 to R13. Those runs were not of the project's own bias, so their figures show the mechanisms and not this design's numbers. This table records each finding in the project's own words, the fix that the plan now carries, and the test or run of this project that covers it. A part that is not built yet is marked so. The figures of ``signoff run`` are those of the sign-off run on the final views, made on 25 December 2026 and described in Transconductor cells and Constant-gm bias.
+The plan of ``gmc_lpf`` was reviewed once before any design work. The review worked from the requirements and the plan by reading, hand calculation and single-device ngspice runs, and simulated no transconductor, bias core or whole filter. A second review of the plan, by reading alone, added the case S1. Two later reviews added R9 to R13. A review of the first landing, by calculation and by reading the landed code, added R9 and R10. A review of the bias, trim and block plan worked concrete cases through schematic-level ngspice runs of a constant-gm core feeding the two transconductors, and added R11 to R13. Those runs were not of the project's own bias, so their figures show the mechanisms and not this design's numbers. This table records each finding in the project's own words, the fix that the plan now carries, and the test or run of this project that covers it. A part that is not built yet is marked so. The figures of ``signoff run`` are those of the sign-off runs on the final views, made on 25 December 2026 and described in Transconductor cells, Constant-gm bias and Lowpass block gmc_lpf.
 
 .. list-table::
    :header-rows: 1
@@ -21,27 +21,27 @@ The plan of ``gmc_lpf`` was reviewed once before any design work. The review wor
      - Trimming the tail currents moves gm only as I to the power 0.6 near moderate inversion, so the 5-bit code saturates before the passive corners are trimmed out.
      - misses a row
      - The core resistor of the constant-gm bias is trimmed in segments, so gm follows 1/R at every code over 0.70 to 1.40 with steps of at most 3 %. A code at either end of the range fails.
-     - ``bias_gm`` trims its res_high_po string with six binary segments, and ``zarif-sizer size`` refuses a design whose predicted gm at any corner and temperature lies above 0.70 of nominal at code 0 or below 1.40 at code 63 (``tests/test_bias.py``). The trim rows of ``signoff run`` hold the range and the steps after extraction (R9, R12). The code arithmetic puts the passive crossings of that run at codes 27 (ss_rclow) and 48 (ff_rchigh) (Constant-gm bias, section Trim). ``tests/test_bias.py::test_trim_covers_the_passive_spread`` requires the gm that puts gm/C back on its tt value at 27 C, from the predicted gm of OTA1 and the cap_mim_m3_1 table of each corner, to lie strictly between the predicted ratios at codes 0 and 63, and ``test_passive_crossings_need_the_most_trim`` requires ss_rclow to need the least and ff_rchigh the greatest. Not built yet: the ``trim_code`` row and the ``ac`` rows at the crossings, which come with the filter block.
+     - ``bias_gm`` trims its res_high_po string with six binary segments, and ``zarif-sizer size`` refuses a design whose predicted gm at any corner and temperature lies above 0.70 of nominal at code 0 or below 1.40 at code 63 (``tests/test_bias.py``). The trim rows of ``signoff run`` hold the range and the steps after extraction (R9, R12). The code arithmetic puts the passive crossings of that run at codes 27 (ss_rclow) and 48 (ff_rchigh) (Constant-gm bias, section Trim). ``tests/test_bias.py::test_trim_covers_the_passive_spread`` requires the gm that puts gm/C back on its tt value at 27 C, from the predicted gm of OTA1 and the cap_mim_m3_1 table of each corner, to lie strictly between the predicted ratios at codes 0 and 63, and ``test_passive_crossings_need_the_most_trim`` requires ss_rclow to need the least and ff_rchigh the greatest. The ``trim_code`` row holds the code that each bench's factory trim chooses within 1 to 62 at every corner and temperature after extraction, and the run of the block gave 15 at ss_rclow and 54 at ff_rchigh, with f-3dB after the trim of 986.6 to 1009.8 kHz at the five corners (Lowpass block gmc_lpf, section Predicted and measured figures).
    * - R3
      - The 1 pF load on ``out`` was left out of C2 and raises Q, which puts f-3dB after the trim at 1.09 MHz and above.
      - misses a row
      - C2 is sized net of the load and both capacitors net of the node parasitics, with C raised to 10 pF.
-     - Not built yet: the filter block, its ``ac`` bench with 1 pF on ``out`` and the compare step.
+     - ``zarif-sizer size`` draws C1 net of the gate, drain and wiring capacitance on ``v1`` and C2 net of the 1 pF load and the same terms on ``out`` (9.665 pF and 8.398 pF), and the ``ac`` and ``op`` benches load ``out`` with 1 pF. The extracted block carries 130.9 fF of wiring on ``v1`` and 139.0 fF on ``out``, the tool's estimates. After extraction and the trim, f-3dB lies from 986.6 to 1009.8 kHz at every corner and temperature, and the prediction lies within -1.2 to +0.3 % of it (Lowpass block gmc_lpf). Not built yet: the compare step.
    * - R4
      - The -90 degree trim leaves every Q error in f-3dB, and excess phase in each integrator with a low mirror doublet reaches 1.13 MHz at nominal R and C.
      - misses a row
      - The prediction models finite gain, the mirror doublet, node parasitics and the load, and pre-distorts C1/C2. The mirror pole stays at 30 f0 or more.
-     - The tool sizes the mirror pole to 44.5 MHz or more at every corner, counting the mirror node's wiring from the extracted cells. The input pair's transit time adds about as much excess phase again, and the tool predicts both: -0.86 to -1.04 degrees at 1 MHz at the process corners, against -1.06 to -1.20 degrees from the ``ota`` bench after extraction (Transconductor cells, section Predicted and measured figures). Not built yet: the prediction of Q with both terms and its test against a one-pole hand calculation, the compare step and the ``ac`` rows.
+     - The tool sizes the mirror pole to 44.5 MHz or more at every corner, counting the mirror node's wiring from the extracted cells. The input pair's transit time adds about as much excess phase again, and the tool predicts both: -0.86 to -1.04 degrees at 1 MHz at the process corners, against -1.06 to -1.20 degrees from the ``ota`` bench after extraction (Transconductor cells, section Predicted and measured figures). ``zarif_sizer.predict`` solves the section with finite gain, the doublet, the pair's delay, the node parasitics and the load, and pre-distorts C1 and C2 so that the -90 degree point and f-3dB fall on 1 MHz at tt, 27 C. ``tests/test_predict.py`` holds its Q with finite gain alone to the one-pole hand formula, with unequal gains and capacitors so that a factor of 2 or a swap of the two OTAs fails. The ``f3db`` rows hold after extraction and the trim at every corner and temperature, 986.6 to 1009.8 kHz, at 998.7 kHz at tt and 27 C. Not built yet: the compare step.
    * - R5
      - With OTA2 drawn as two copies of one unit there were no separate widths for the gm1/gm2 swap fault to exchange, and swapping the pairs alone could pass.
      - blocks the named fault
      - OTA1 and OTA2 are separate cells with their own sizes, and OTA2 has twice the fingers of OTA1 in every device.
-     - ``ota_gm1`` and ``ota_gm2`` have their own entries in the sizes file; ``zarif-sizer emit`` refuses sizes in which OTA2 is not OTA1 doubled (``tests/test_emit.py``), a rule that R10 moves into a test. The layout plan is tested to double every device, the tail of OTA2 in twice the rows of OTA1's (``tests/test_layout_plan.py``). Both cells pass drc, lvs and pex in ``signoff run``. Not built yet: the width-swap ``[[fault]]``, which comes with the filter block.
+     - ``ota_gm1`` and ``ota_gm2`` have their own entries in the sizes file, and ``tests/test_sizes.py`` fails CI where the committed OTA2 is not OTA1 doubled (R10). The layout plan is tested to double every device, the tail of OTA2 in twice the rows of OTA1's (``tests/test_layout_plan.py``). Both cells pass drc, lvs and pex in ``signoff run``. The ``gm_width_swap`` fault exchanges every finger count of the two cells in the committed sizes, and its build makes the schematics, netlists and layouts again. The ``f3db`` row caught it at all 15 points with 1391 to 1416 kHz, against the tool's prediction of 1398 kHz at tt and 27 C, and ``gm_width_swap_sizes`` saw ``tests/test_sizes.py`` fail on the same patch.
    * - R6
      - A series res_high_po and res_xhigh_po resistor is zero-TC only in simulation, since ngspice does not apply the TC of res_xhigh_po.
      - degrades margin
      - The core resistor is res_high_po alone, and its f0 drift of +3.4 % and -2.9 % is budgeted.
-     - The device tables hold res_high_po at the three passive corners and temperatures, with ngspice's TC: -2.7 % at -40 C and +3.2 % at 85 C against 27 C for 20 um of length (Device tables, section Passives). The drift is now measured through the core, whose gm·R rises with temperature and takes up most of the resistor's coefficient. The ``gm1_drift`` row holds gm of OTA1 at -40 and 85 C against 27 C at 0.989 to 0.997 after extraction (Constant-gm bias, section Tracking over temperature). The VCM divider of res_xhigh_po is a ratio of like units, so the coefficient that ngspice leaves out cancels in it. Not built yet: the ``ac`` rows at -40 and 85 C, which come with the filter block.
+     - The device tables hold res_high_po at the three passive corners and temperatures, with ngspice's TC: -2.7 % at -40 C and +3.2 % at 85 C against 27 C for 20 um of length (Device tables, section Passives). The drift is now measured through the core, whose gm·R rises with temperature and takes up most of the resistor's coefficient. The ``gm1_drift`` row holds gm of OTA1 at -40 and 85 C against 27 C at 0.989 to 0.997 after extraction (Constant-gm bias, section Tracking over temperature). The VCM divider of res_xhigh_po is a ratio of like units, so the coefficient that ngspice leaves out cancels in it. The ``f3db`` rows at -40 and 85 C hold after the 27 C trim, with f-3dB from 986.6 to 1002.9 kHz there (Lowpass block gmc_lpf).
    * - R7
      - An excess noise factor of 2 understates the thermal noise; the kit's models give n near 5 for this OTA, which with 5 pF would use up the noise budget before flicker.
      - degrades margin
@@ -51,7 +51,7 @@ The plan of ``gmc_lpf`` was reviewed once before any design work. The review wor
      - 40 dB of DC gain needs a mirror near L = 8 um whose pole falls near 2 MHz, and 1.2 V leaves no room for a cascode.
      - degrades margin
      - The gain budget is 31 dB or more at every corner, and the Q loss from finite gain is counted in the f-3dB budget.
-     - The tool sizes the pair and mirror lengths for 31.5 dB or more. The ``ota`` bench after extraction gives 32.32 to 33.01 dB for both cells over the five corners and three temperatures, within 0.26 dB of the prediction at the process corners (Transconductor cells, section Predicted and measured figures). ``tests/test_ota_bench.py`` compares the bench gain with gm/(gds2 + gds4) at tt. Not built yet: the filter's gain prediction and the ``ac`` passband rows.
+     - The tool sizes the pair and mirror lengths for 31.5 dB or more. The ``ota`` bench after extraction gives 32.32 to 33.01 dB for both cells over the five corners and three temperatures, within 0.26 dB of the prediction at the process corners (Transconductor cells, section Predicted and measured figures). ``tests/test_ota_bench.py`` compares the bench gain with gm/(gds2 + gds4) at tt. ``zarif_sizer.predict`` gives the filter's gain at 10 kHz from the OTAs' finite gain, -0.219 to -0.194 dB, and the ``passband_gain`` rows hold after extraction at -0.218 to -0.203 dB at every corner and temperature, and -0.220 to -0.199 dB on the mismatch samples.
    * - S1
      - The amplitude check at 100 kHz used the tail-current term alone (about 0.6 V), while ``vin``, ``v1`` and ``out`` all drive OTA inputs whose common-mode window leaves only about 0.1 V either side of VCM.
      - misses a check
@@ -66,19 +66,19 @@ The plan of ``gmc_lpf`` was reviewed once before any design work. The review wor
      - The sizes reader refuses sizes in which OTA2 is not OTA1 doubled. The width-swap patch edits those sizes, so its build stops in the reader and never reaches the f-3dB row, and a crash is no catch.
      - blocks the named fault
      - The doubling rule moves from the reader into a test of the committed sizes, which still fails CI on the swap, so the swapped block is built and judged by f-3dB.
-     - Not built yet: the reader still holds the doubling rule. The move comes with the filter block, together with the ``gm_width_swap`` fault, which must fail ``spec:f3db``.
+     - The sizes reader takes sizes in which OTA2 is not OTA1 doubled (``tests/test_emit.py``), and ``tests/test_sizes.py`` holds the committed sizes to the rule, with a case for each part and for the swap. The ``gm_width_swap`` fault is built and fails ``spec:f3db``, and ``gm_width_swap_sizes`` fails the test of the sizes (R5).
    * - R11
      - Trimmed at 27 C and held, f0 moved -6.4 % and +2.6 % at -40 and 85 C at tt in the reviewer's runs, the opposite sign in the cold to the resistor's coefficient alone. The core's gm·R drifted with its drain voltage, and an L = 1 um tail copied 10.5 % low at -40 C from a diode 0.2 V above the tail's drain.
      - misses a row
      - Match the drain voltages in the core and between each reference and its tail, and take the f0 temperature term from a simulation of bias and OTAs.
-     - Cascodes hold both core devices at one drain voltage, and the reference is a replica of OTA1's tail under a replica of its pair at VCM, so it sees its tail's drain voltage. The tool predicts the core's drain at 87 to 134 mV and the reference's 4 to 13 mV below the tails' at every corner and temperature, and refuses a design whose core drain falls under 80 mV at any of them. The ``gm1_drift`` row of ``signoff run`` holds gm of OTA1 at -40 and 85 C within 5 % of 27 C at every corner after extraction, and it stayed within 1.1 % (Constant-gm bias, section Tracking over temperature). Not built yet: the ``ac`` rows at -40 and 85 C, which come with the filter block.
+     - Cascodes hold both core devices at one drain voltage, and the reference is a replica of OTA1's tail under a replica of its pair at VCM, so it sees its tail's drain voltage. The tool predicts the core's drain at 87 to 134 mV and the reference's 4 to 13 mV below the tails' at every corner and temperature, and refuses a design whose core drain falls under 80 mV at any of them. The ``gm1_drift`` row of ``signoff run`` holds gm of OTA1 at -40 and 85 C within 5 % of 27 C at every corner after extraction, and it stayed within 1.1 % (Constant-gm bias, section Tracking over temperature). The ``f3db`` rows hold at -40 and 85 C after the 27 C trim at every corner, where f-3dB moves -0.3 to -1.1 % at -40 C and -0.5 to -1.0 % at 85 C against 27 C (Lowpass block gmc_lpf).
    * - R12
      - gm follows R as R to the power -0.9 near moderate inversion, so R from 0.714 to 1.429 of nominal gives gm of 1.356 to 0.723 at tt, short of 0.70 to 1.40, with only 4 % margin to the 0.750 that ss_rclow needs.
      - misses a row
      - Size the resistor span from the gm(R) of the core, and use the same exponent in the code arithmetic.
-     - The tool solves gm of OTA1 through the core from the device tables, finds the exponent 0.951 and spans the string from 0.686 to 1.510 of nominal. ``tests/test_bias.py`` holds the code arithmetic to that exponent and refuses a code outside 0 to 63. The ``trim_least`` and ``trim_greatest`` rows of ``signoff run`` hold gm at code 0 at 0.72 or less and at code 63 at 1.36 or more of gm at the nominal code, at every corner and temperature after extraction: 0.667 to 0.679 and 1.424 to 1.448, inside the plan's 0.70 and 1.40 as well (Constant-gm bias, section Trim). Not built yet: the ``trim_code`` row and the ``ac`` rows at ss_rclow and ff_rchigh after the trim, which come with the filter block.
+     - The tool solves gm of OTA1 through the core from the device tables, finds the exponent 0.951 and spans the string from 0.686 to 1.510 of nominal. ``tests/test_bias.py`` holds the code arithmetic to that exponent and refuses a code outside 0 to 63. The ``trim_least`` and ``trim_greatest`` rows of ``signoff run`` hold gm at code 0 at 0.72 or less and at code 63 at 1.36 or more of gm at the nominal code, at every corner and temperature after extraction: 0.667 to 0.679 and 1.424 to 1.448, inside the plan's 0.70 and 1.40 as well (Constant-gm bias, section Trim). The ``trim_code`` and ``f3db`` rows hold at ss_rclow and ff_rchigh after the trim, with codes 15 and 54 and f-3dB from 986.6 to 1009.8 kHz.
    * - R13
      - Tail mismatch sets the gm ratio in weak inversion. With the first-landing tails (4 to 8 um² at L = 1 um) the reviewer's 30 samples at tt gave a sigma of f-3dB of 4 % after the trim, worst +9.3 %, and worst -12.6 % at -40 C after a 27 C trim, while the locked mismatch rows run at 27 C alone.
      - degrades margin
      - Size the tails and their reference for matching, the tail ratio within 2 ± 4 % on 30 samples, and add the project's own f-3dB mismatch rows at -40 and 85 C after the 27 C trim.
-     - The tool sizes the tails to L = 4 um with 9 and 18 fingers for a predicted sigma of the tail ratio of 1.13 % (Transconductor cells, section Sizing), and one reference feeds both tails (Constant-gm bias, section Shared reference). ``tests/test_transconductor.py`` holds the predicted sigma to Pelgrom's law with the kit's threshold mismatch of nfet_01v8_lvt, checks that constant against the kit's models, and holds the tail search to the design tail and to a refusal where no tail can match. The ``tail_ratio`` row of ``signoff run`` holds the ratio within 1.92 to 2.08 on 30 samples at tt after extraction, and the samples gave 1.9459 to 2.0364. Not built yet: the project's f-3dB mismatch rows at -40 and 85 C and the locked mismatch rows, which come with the filter block.
+     - The tool sizes the tails to L = 4 um with 9 and 18 fingers for a predicted sigma of the tail ratio of 1.13 % (Transconductor cells, section Sizing), and one reference feeds both tails (Constant-gm bias, section Shared reference). ``tests/test_transconductor.py`` holds the predicted sigma to Pelgrom's law with the kit's threshold mismatch of nfet_01v8_lvt, checks that constant against the kit's models, and holds the tail search to the design tail and to a refusal where no tail can match. The ``tail_ratio`` row of ``signoff run`` holds the ratio within 1.92 to 2.08 on 30 samples at tt after extraction, and the samples gave 1.9459 to 2.0364. The locked mismatch rows hold on 30 samples at tt and 27 C, f-3dB from 970.4 to 1039.6 kHz, and the project's rows ``f3db_mismatch_temperature`` and ``passband_gain_mismatch_temperature`` hold the same samples, trimmed at 27 C, at -40 and 85 C, f-3dB from 946.7 to 1036.1 kHz (Lowpass block gmc_lpf).

@@ -8,7 +8,7 @@ On a fresh machine these two commands do all set-up.
 
 | command | what it does |
 |---|---|
-| `make` | makes the virtual environment `.venv`, installs the package and runs the main job on the default specification `specs/gmc_lpf.toml`: it sizes the section and both transconductors from the device tables and writes the sizes, the predicted figures and the report `gmc_lpf.md` into `build/sized/` |
+| `make` | makes the virtual environment `.venv`, installs the package and runs the main job on the default specification `specs/gmc_lpf.toml`: it sizes the section, both transconductors, the bias core and the two capacitor arrays from the device tables, predicts the block's figures after the factory trim, and writes the sizes, the predicted figures and the report `gmc_lpf.md` into `build/sized/` (about 100 s) |
 | `make test` | makes the environment and the schematic netlists, then runs the tests with pytest |
 
 Further targets build the views and judge them.
@@ -17,7 +17,7 @@ Further targets build the views and judge them.
 |---|---|
 | `make sizes` | runs the main job and copies its sizes and predicted figures into `design/`, where the schematics and the layout are made from |
 | `make tables` | characterises the kit's devices with ngspice into the device tables in `zarif_sizer/tables/` (about 20 s on 8 cores) |
-| `make schematics` | rewrites the committed schematics in `schematics/` from `design/gmc_lpf.sizes.toml` |
+| `make schematics` | rewrites the committed schematics and symbols in `schematics/` from `design/gmc_lpf.sizes.toml` |
 | `make netlists` | SPICE netlists of the schematics in `build/netlist/`, written by xschem |
 | `make layout` | device cells from Magic's generators (`layout/devices.tcl`) and the placed and wired cells from `layout/place.py`, in `build/gds/` |
 | `make views` | the schematics, netlists, layouts and device tables made again apart, which sign-off reads and compares |
@@ -33,12 +33,12 @@ The flow needs ngspice, xschem, Magic, KLayout's Python module and the sky130A p
 
 | folder | contents |
 |---|---|
-| `zarif_sizer/` | the package: prototypes, synthesis, nodal analysis, the amplitude bound, the specification reader, the device tables and their generator, the transconductor sizing, the bias core sizing and its trim arithmetic, the schematic writer and the command line |
+| `zarif_sizer/` | the package: prototypes, synthesis, nodal analysis, the amplitude bound, the specification reader, the device tables and their generator, the transconductor sizing, the bias core sizing and its trim arithmetic, the block's prediction with the capacitor pre-distortion, the schematic writer and the command line |
 | `specs/` | filter specifications |
 | `design/` | the committed sizes and predicted figures, both written by the main job |
-| `schematics/` | xschem schematics of `ota_gm1`, `ota_gm2` and `bias_gm`, generated from the sizes |
-| `layout/` | the device generator script, the row plans of the transconductor cells and of the bias cell, and the placement and wiring of the rows |
-| `benches/` | the ngspice decks that sign-off runs, `ota` and `window` for the transconductors and `bias` and `startup` for the bias |
+| `schematics/` | xschem schematics and symbols of `ota_gm1`, `ota_gm2`, `bias_gm` and the block `gmc_lpf`, generated from the sizes |
+| `layout/` | the device generator script, the row plans of the transconductor cells and of the bias cell, the placement and wiring of the rows, and the floorplan of the block with its capacitor arrays |
+| `benches/` | the ngspice decks that sign-off runs, `ota` and `window` for the transconductors, `bias` and `startup` for the bias, and `ac` and `op` for the block, with the factory trim that every block deck shares |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the synthesis method, the device tables, the transconductor notes, the constant-gm bias notes and the design review table |
+| `doc/` | the synthesis method, the device tables, the transconductor notes, the constant-gm bias notes, the notes of the lowpass block and the design review table |
 | `tests/` | unit tests, their cases and the planted faults |

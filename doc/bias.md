@@ -128,7 +128,7 @@ The bias bench steps through all 64 codes at each corner and temperature. It rea
 
 `bias.code_for` turns a relative error of gm at the nominal code, gm measured over gm wanted less 1, into the code that brings gm back. gm goes as R to the power -0.951, the exponent that the tool finds from its own gm(R) of the sized core. The wanted string is the nominal string times (1 + error) to the power 1/0.951, and the code moves from 39 by the difference from the nominal string in least segments, rounded. An error of +5 % gives code 35, -5 % gives 43, +10 % gives 31 and -10 % gives 47. The codes reach errors from -31.1 % (code 63) to +49.1 % (code 0). A code outside 0 to 63 raises `SpecificationError` naming the error and the code it would need, and is never clipped to the range.
 
-Against the 44.43 uS wanted, the measured gm at the nominal code in the table above needs code 27 at ss_rclow and code 48 at ff_rchigh. The filter block chooses its code from ω0 of the whole filter.
+Against the 44.43 uS wanted, the measured gm at the nominal code in the table above needs code 27 at ss_rclow and code 48 at ff_rchigh. The block chooses its code from ω0 of the whole filter, and its run of 25 December 2026 chose code 15 at ss_rclow and 54 at ff_rchigh (Lowpass block gmc_lpf).
 
 The passive corner moves the capacitors as well as the string, so the trim must reach the gm that puts gm/C back on its tt value. At 27 C the prediction and the cap_mim_m3_1 table put that gm at 0.774 of the corner's gm at the nominal code at ss_rclow and at 1.248 at ff_rchigh, the least and the greatest of the five corners. `tests/test_bias.py::test_trim_covers_the_passive_spread` requires this gm at every corner to lie strictly between the predicted ratios at codes 0 and 63, and `test_passive_crossings_need_the_most_trim` requires ss_rclow to need the least and ff_rchigh the greatest.
 
@@ -160,7 +160,7 @@ The bias bench reads gm of OTA1 at the nominal code at -40 and 85 C over its val
 | ss_rclow | 0.9930 | 0.9955 | 0.9926 | 0.9890 |
 | ff_rchigh | 0.9916 | 0.9945 | 0.9958 | 0.9954 |
 
-The drift of f0 also holds the capacitors, to which ngspice applies no temperature coefficient, and the Q of the filter. The filter block's `ac` rows at -40 and 85 C measure it.
+The drift of f0 also holds the capacitors, to which ngspice applies no temperature coefficient, and the Q of the filter. The block's `ac` rows at -40 and 85 C measure it, and f-3dB moved -0.3 to -1.1 % at -40 C and -0.5 to -1.0 % at 85 C against 27 C after the 27 C trim (Lowpass block gmc_lpf).
 
 ## Tail ratio
 
@@ -204,4 +204,4 @@ The table sums up the bias bench in the run of 25 December 2026 against the pred
 
 Every row of the bias met its limit at every point, and the trim, start-up, temperature and tail ratio figures are in their sections above. The bias bench reads 5.39 to 9.48 uA from vdd for the whole cell, the divider and the latch included.
 
-The ota bench takes both tails from `bias_gm` at the nominal code, and its stretch row `ota_gm1` holds gm of OTA1 within 37.7 to 51.1 uS. It missed at ss_rclow and 27 C, 0.1 uS above the limit, because the passive corner moves the string and the bias follows it, as designed. The trim of the filter brings gm back, and the filter block's benches will trim it. `tests/test_bias.py` compares gm·R and the core current at the nominal code at tt and 27 C with an ngspice operating point of the schematic netlist, within 5 %.
+The ota bench takes both tails from `bias_gm` at the nominal code, and its stretch row `ota_gm1` holds gm of OTA1 within 37.7 to 51.1 uS. It missed at ss_rclow and 27 C, 0.1 uS above the limit, because the passive corner moves the string and the bias follows it, as designed. The factory trim of the filter brings gm back, and every bench of the block trims it. `tests/test_bias.py` compares gm·R and the core current at the nominal code at tt and 27 C with an ngspice operating point of the schematic netlist, within 5 %.

@@ -15,7 +15,7 @@
 
 ## Devices
 
-`zarif-sizer size` sizes both cells from the device tables and writes `design/gmc_lpf.sizes.toml`, from which `make` draws the schematics and the layout and the benches take their bias. `zarif-sizer emit` refuses sizes in which OTA2 is not OTA1 with twice the fingers.
+`zarif-sizer size` sizes both cells from the device tables and writes `design/gmc_lpf.sizes.toml`, from which `make` draws the schematics and the layout and the benches take their bias. A test of the committed sizes fails where OTA2 is not OTA1 with twice the fingers. The sizes reader takes such sizes, so that the planted width swap is built and judged (Lowpass block gmc_lpf, section Named fault).
 
 | device | role | model | finger W (um) | L (um) | fingers in ota_gm1 | fingers in ota_gm2 |
 |---|---|---|---|---|---|---|
@@ -69,7 +69,7 @@ The table gives OTA1 at the process corners. Each cell shows the figure predicte
 
 Measured gm lies within -1.0 to +1.3 % of the prediction and the DC gain within 0.26 dB, well inside 10 % and 3 dB, and the window ends within 16 mV. The window rows of sign-off, VCM ± 130 mV inside the window at every corner and temperature, hold with 56 mV to spare at the narrowest, ss and -40 C. The noise at 1 kHz lies within 5 % of the prediction. At 1 MHz it lies within 4 % at 27 and 85 C, but at -40 C the bench reads 8 to 9 % more. The prediction counts the noise of the pair and the mirror with an ideal tail bias, and the remainder is not separated into its sources here.
 
-OTA2 gave twice the gm of OTA1 at every point, the same gain and window, and noise lower by the square root of 2 within 2 %. At the passive crossings the cells are the same as at their process corners, but the bias follows the string. gm of OTA1 measured 50.64 to 51.20 uS at ss_rclow against 50.38 to 50.76 uS predicted, and 39.38 to 39.60 uS at ff_rchigh against 39.61 to 39.95 uS. The stretch row `ota_gm1`, 37.7 to 51.1 uS, missed at ss_rclow and 27 C for that reason. The trim of the filter brings gm back (Constant-gm bias, section Trim), and the filter block's benches will trim it. The gain of both cells lies within 32.32 to 33.01 dB at all 15 points, and the stretch rows of gain and of the gm ratio were met.
+OTA2 gave twice the gm of OTA1 at every point, the same gain and window, and noise lower by the square root of 2 within 2 %. At the passive crossings the cells are the same as at their process corners, but the bias follows the string. gm of OTA1 measured 50.64 to 51.20 uS at ss_rclow against 50.38 to 50.76 uS predicted, and 39.38 to 39.60 uS at ff_rchigh against 39.61 to 39.95 uS. The stretch row `ota_gm1`, 37.7 to 51.1 uS, missed at ss_rclow and 27 C for that reason. The factory trim of the filter brings gm back (Constant-gm bias, section Trim), and every bench of the block trims it (Lowpass block gmc_lpf, section Factory trim). The gain of both cells lies within 32.32 to 33.01 dB at all 15 points, and the stretch rows of gain and of the gm ratio were met.
 
 The prediction puts the mirror pole at 44.5 to 58.6 MHz. The bench reads no pole, because the mirror node is not a port. It reads the excess phase of gm at 1 MHz instead, which counts in the Q of the filter. The tool predicts that phase from the mirror doublet and from the transit time of the input pair, cdg/gm from the tables, 1.0 to 1.1 ns at L = 1.5 um. In weak inversion the pair's drain charge follows its gate late, and at f0 this delays the output current about as much as the doublet does. The prediction is -0.86 to -1.04 degrees at the process corners, growing with temperature. After extraction the bench gives -1.16 to -1.20 degrees for OTA1 and -1.06 to -1.10 degrees for OTA2, nearly the same at every temperature. That is 14 to 39 % more lag than predicted for OTA1 and 4 to 27 % more for OTA2, the most at -40 C. The remainder is not separated into its sources here. `tests/test_ota_bench.py` holds the bench's excess phase on the schematic cells to the doublet and the transit time from an operating point within 20 %.
 
