@@ -7,12 +7,7 @@ vdd vdd 0 {vdd}
 vref cm 0 {vcm}
 
 * trim bits at CMOS levels
-vtrim5 trim5 0 {vdd * (floor(code / 32) - 2 * floor(code / 64))}
-vtrim4 trim4 0 {vdd * (floor(code / 16) - 2 * floor(code / 32))}
-vtrim3 trim3 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
-vtrim2 trim2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
-vtrim1 trim1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
-vtrim0 trim0 0 {vdd * (floor(code / 1) - 2 * floor(code / 2))}
+.include trim_bits.sp
 xbias vbn1 vbn2 trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 bias_gm
 
 * transconductance with the output held at VCM; each OTA returns its tail current through its own source

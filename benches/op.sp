@@ -8,12 +8,7 @@ vsource vin 0 dc {vcm} ac 1
 
 * trim bits at CMOS levels, from the code that the search sets; their sources are not vdd, so the current that
 * they drive into the trim switches' gates is not supply current
-vtrim5 trim5 0 {vdd * (floor(code / 32) - 2 * floor(code / 64))}
-vtrim4 trim4 0 {vdd * (floor(code / 16) - 2 * floor(code / 32))}
-vtrim3 trim3 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
-vtrim2 trim2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
-vtrim1 trim1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
-vtrim0 trim0 0 {vdd * (floor(code / 1) - 2 * floor(code / 2))}
+.include trim_bits.sp
 
 xdut vin out trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 gmc_lpf
 cload out 0 1p

@@ -1,17 +1,12 @@
 * ota: transconductance, open-loop gain, excess phase and input noise of ota_gm1 and ota_gm2 at VCM
 
-.param vcm=0.78 nominal_code=39
+.param vcm=0.78 nominal_code=39 code=nominal_code
 
 vdd vdd 0 {vdd}
 vref cm 0 {vcm}
 
 * tail bias from bias_gm at the nominal code, trim bits at CMOS levels
-vtrim5 trim5 0 {vdd * (floor(nominal_code / 32) - 2 * floor(nominal_code / 64))}
-vtrim4 trim4 0 {vdd * (floor(nominal_code / 16) - 2 * floor(nominal_code / 32))}
-vtrim3 trim3 0 {vdd * (floor(nominal_code / 8) - 2 * floor(nominal_code / 16))}
-vtrim2 trim2 0 {vdd * (floor(nominal_code / 4) - 2 * floor(nominal_code / 8))}
-vtrim1 trim1 0 {vdd * (floor(nominal_code / 2) - 2 * floor(nominal_code / 4))}
-vtrim0 trim0 0 {vdd * (floor(nominal_code / 1) - 2 * floor(nominal_code / 2))}
+.include trim_bits.sp
 xbias vbn1 vbn2 trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 bias_gm
 
 * transconductance with the output held at VCM

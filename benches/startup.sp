@@ -1,14 +1,9 @@
 * startup: core current of bias_gm after a supply ramp of 1 us and of 1 ms, against a copy that runs from a steady supply
 
-.param nominal_code=39 fast=1u slow=1m
+.param nominal_code=39 code=nominal_code fast=1u slow=1m
 
 * trim bits at the nominal code, at CMOS levels of the steady supply
-vtrim5 trim5 0 {vdd * (floor(nominal_code / 32) - 2 * floor(nominal_code / 64))}
-vtrim4 trim4 0 {vdd * (floor(nominal_code / 16) - 2 * floor(nominal_code / 32))}
-vtrim3 trim3 0 {vdd * (floor(nominal_code / 8) - 2 * floor(nominal_code / 16))}
-vtrim2 trim2 0 {vdd * (floor(nominal_code / 4) - 2 * floor(nominal_code / 8))}
-vtrim1 trim1 0 {vdd * (floor(nominal_code / 2) - 2 * floor(nominal_code / 4))}
-vtrim0 trim0 0 {vdd * (floor(nominal_code / 1) - 2 * floor(nominal_code / 2))}
+.include trim_bits.sp
 
 * three copies: steady supply, fast ramp and slow ramp, each loaded by both OTAs as followers of VCM
 vdd vdd 0 {vdd}

@@ -77,7 +77,8 @@ def run_bench(deck, folder, crossing, temperature=27, temperature_coefficient=0.
     header = f"* {deck} on a stand-in\n.temp {temperature:g}\n.param vdd=1.2\n"
     text = header + stand_in(low_hz, temperature_coefficient) + body
     folder.mkdir(parents=True)
-    shutil.copy(SEARCH, folder / SEARCH.name)
+    for shared in (SEARCH, BENCHES / "trim_bits.sp"):
+        shutil.copy(shared, folder / shared.name)
     found = simulate(text, folder, kit_library())
     assert "trim_code" in found, f"{deck} printed no trim_code"
     return found, low_hz

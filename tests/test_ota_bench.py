@@ -33,12 +33,18 @@ def check_trim(bench, name="nominal_code"):
     """The bench sets VCM and the nominal code of the sizes, and drives each trim bit from its own binary digit."""
     design = sizes()
     text = bench.read_text()
+    # the trim sources stand in one file that the decks include
+    assert re.search(r"^\.include trim_bits\.sp$", text, re.M), f"{bench.name} does not include trim_bits.sp"
+    assert re.search(rf"^\.param .*\bcode={name}\b", text, re.M), f"{bench.name} does not set code to {name}"
+    assert not TRIM.search(text), f"{bench.name} has trim sources of its own"
+    text += (bench.parent / "trim_bits.sp").read_text()
     code = re.search(rf"^\.param .*\b{name}=(\d+)\b", text, re.M)
     assert code, f"{bench.name} has no {name} parameter"
     assert int(code.group(1)) == design["bias_gm"]["nominal_code"]
     vcm = re.search(r"^\.param vcm=([0-9.]+)\b", text, re.M)
     if vcm:
         assert float(vcm.group(1)) == pytest.approx(vcm_v(design))
+    assert {parameter for _, parameter, _, _ in TRIM.findall(text)} == {"code"}, f"{bench.name} trim parameter"
     bits = {int(bit): (int(low), int(high)) for bit, _, low, high in TRIM.findall(text)}
     assert bits == {bit: (2 ** bit, 2 ** (bit + 1)) for bit in range(6)}, f"{bench.name} trim sources"
 
@@ -91,6 +97,9 @@ def simulate(deck, folder, corner="tt", temperature=27):
     wrapper = run / deck.name
     wrapper.write_text("\n".join(lines) + "\n" + body)
     shutil.copy(library.parent.parent / "ngspice" / "spinit", run / ".spiceinit")
+    # files that the deck includes by a relative path, beside it as in benches/
+    for included in re.findall(r"^\.include (\S+)$", body, re.M):
+        shutil.copy(deck.parent / included, run / included)
     done = subprocess.run(["ngspice", "-b", wrapper.name], cwd=run, capture_output=True, text=True, timeout=300)
     if done.returncode != 0:
         pytest.fail(f"ngspice failed on {deck.name}: {done.stdout[-800:]}{done.stderr[-800:]}")

@@ -206,7 +206,7 @@ FILTER_CELL = "gmc_lpf"
 CAPACITORS = ("c1", "c2")
 CAPACITOR_MODEL = "cap_mim_m3_1"
 CAPACITOR_KEYS = ("model", "w_um", "l_um", "units")
-# the unit side is held to 30 um so that the array's plates stay short against their spread in thickness
+# units of at most 30 um a side
 CAPACITOR_SIDE_MAX_UM = 30.0
 CAPACITOR_SIDE_MIN_UM = 2.0
 FILTER_PINS = (("vin", "ipin"), ("out", "opin"), (f"trim[{TRIM_BITS - 1}:0]", "ipin"), ("vdd", "iopin"),
