@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of ``gmc_lpf`` was reviewed once before any design work. The review worked from the requirements and the plan by reading, hand calculation and single-device ngspice runs, and simulated no transconductor, bias core or whole filter. A second review of the plan, by reading alone, added the case S1. Two later reviews added R9 to R13. A review of the first landing, by calculation and by reading the landed code, added R9 and R10. A review of the bias, trim and block plan worked concrete cases through schematic-level ngspice runs of a constant-gm core feeding the two transconductors, and added R11 to R13. Those runs were not of the project's own bias, so their figures show the mechanisms and not this design's numbers. This table records each finding in the project's own words, the fix that the plan now carries, and the test or run of this project that covers it. A part that is not built yet is marked so. The figures of ``signoff run`` are those of the sign-off runs on the final views, made on 25 December 2026 and described in Transconductor cells, Constant-gm bias and Lowpass block gmc_lpf.
+The plan of ``gmc_lpf`` was reviewed once before any design work. The review worked from the requirements and the plan by reading, hand calculation and single-device ngspice runs, and simulated no transconductor, bias core or whole filter. A second review of the plan, by reading alone, added the case S1. Two later reviews added R9 to R13. A review of the first landing, by calculation and by reading the landed code, added R9 and R10. A review of the bias, trim and block plan worked concrete cases through schematic-level ngspice runs of a constant-gm core feeding the two transconductors, and added R11 to R13. A schematic-level simulation of the assembled lowpass, made from the landed cells, added R14. Those runs were not of the project's own bias, so their figures show the mechanisms and not this design's numbers. This table records each finding in the project's own words, the fix that the plan now carries, and the test or run of this project that covers it. A part that is not built yet is marked so. The figures of ``signoff run`` are those of the sign-off run on the final views, made on 25 December 2026 and ended at 09:55 UTC, and described in Transconductor cells, Constant-gm bias and Lowpass block gmc_lpf.
 
 .. list-table::
    :header-rows: 1
@@ -20,28 +20,28 @@ The plan of ``gmc_lpf`` was reviewed once before any design work. The review wor
    * - R2
      - Trimming the tail currents moves gm only as I to the power 0.6 near moderate inversion, so the 5-bit code saturates before the passive corners are trimmed out.
      - misses a row
-     - The core resistor of the constant-gm bias is trimmed in segments, so gm follows 1/R at every code over 0.70 to 1.40 with steps of at most 3 %. A code at either end of the range fails.
-     - ``bias_gm`` trims its res_high_po string with six binary segments, and ``zarif-sizer size`` refuses a design whose predicted gm at any corner and temperature lies above 0.70 of nominal at code 0 or below 1.40 at code 63 (``tests/test_bias.py``). The trim rows of ``signoff run`` hold the range and the steps after extraction (R9, R12). The code arithmetic puts the passive crossings of that run at codes 27 (ss_rclow) and 48 (ff_rchigh) (Constant-gm bias, section Trim). ``tests/test_bias.py::test_trim_covers_the_passive_spread`` requires the gm that puts gm/C back on its tt value at 27 C, from the predicted gm of OTA1 and the cap_mim_m3_1 table of each corner, to lie strictly between the predicted ratios at codes 0 and 63, and ``test_passive_crossings_need_the_most_trim`` requires ss_rclow to need the least and ff_rchigh the greatest. The ``trim_code`` row holds the code that each bench's factory trim chooses within 1 to 62 at every corner and temperature after extraction, and the run of the block gave 15 at ss_rclow and 54 at ff_rchigh, with f-3dB after the trim of 986.6 to 1009.8 kHz at the five corners (Lowpass block gmc_lpf, section Predicted and measured figures).
+     - The core resistor of the constant-gm bias is trimmed in segments, so gm follows 1/R at every code over the span that the corners need with steps of at most 3 %. A code at either end of the range fails.
+     - ``bias_gm`` trims its res_high_po string with six binary segments, and ``zarif-sizer size`` refuses a design whose prediction needs a code outside 2 to 61 at 27 C at any corner for a part 3 sigma fast or slow (R14, ``tests/test_bias.py``). The trim rows of ``signoff run`` hold the range and the steps after extraction (R9, R12). The code arithmetic puts the passive crossings of that run at codes 29 (ss_rclow) and 46 (ff_rchigh) (Constant-gm bias, section Trim). ``tests/test_bias.py::test_trim_covers_the_passive_spread`` requires the gm that puts gm/C back on its tt value at 27 C, from the predicted gm of OTA1 and the cap_mim_m3_1 table of each corner and moved 3 sigma either way, to lie strictly between the predicted ratios at codes 0 and 63, and ``test_passive_crossings_need_the_most_trim`` requires ss_rclow to need the least and ff_rchigh the greatest. The ``trim_code`` row holds the code that each bench's factory trim chooses within 1 to 62 at every corner and temperature after extraction, and the run of the block gave 20 at ss_rclow and 51 at ff_rchigh, with f-3dB after the trim of 982.1 to 1020.1 kHz at the five corners (Lowpass block gmc_lpf, section Predicted and measured figures).
    * - R3
      - The 1 pF load on ``out`` was left out of C2 and raises Q, which puts f-3dB after the trim at 1.09 MHz and above.
      - misses a row
      - C2 is sized net of the load and both capacitors net of the node parasitics, with C raised to 10 pF.
-     - ``zarif-sizer size`` draws C1 net of the gate, drain and wiring capacitance on ``v1`` and C2 net of the 1 pF load and the same terms on ``out`` (9.665 pF and 8.398 pF), and the ``ac`` and ``op`` benches load ``out`` with 1 pF. The extracted block carries 130.9 fF of wiring on ``v1`` and 139.0 fF on ``out``, the tool's estimates. After extraction and the trim, f-3dB lies from 986.6 to 1009.8 kHz at every corner and temperature, and the prediction lies within -1.2 to +0.3 % of it (Lowpass block gmc_lpf). Not built yet: the compare step.
+     - ``zarif-sizer size`` draws C1 net of the gate, drain and wiring capacitance on ``v1`` and C2 net of the 1 pF load and the same terms on ``out`` (9.665 pF and 8.398 pF), and the ``ac`` and ``op`` benches load ``out`` with 1 pF. The extracted block carries 130.9 fF of wiring on ``v1`` and 139.0 fF on ``out``, the tool's estimates. After extraction and the trim, f-3dB lies from 982.1 to 1020.1 kHz at every corner and temperature, and the prediction lies within -1.4 to 0.0 % of it (Lowpass block gmc_lpf). Not built yet: the compare step.
    * - R4
      - The -90 degree trim leaves every Q error in f-3dB, and excess phase in each integrator with a low mirror doublet reaches 1.13 MHz at nominal R and C.
      - misses a row
      - The prediction models finite gain, the mirror doublet, node parasitics and the load, and pre-distorts C1/C2. The mirror pole stays at 30 f0 or more.
-     - The tool sizes the mirror pole to 44.5 MHz or more at every corner, counting the mirror node's wiring from the extracted cells. The input pair's transit time adds about as much excess phase again, and the tool predicts both: -0.86 to -1.04 degrees at 1 MHz at the process corners, against -1.06 to -1.20 degrees from the ``ota`` bench after extraction (Transconductor cells, section Predicted and measured figures). ``zarif_sizer.predict`` solves the section with finite gain, the doublet, the pair's delay, the node parasitics and the load, and pre-distorts C1 and C2 so that the -90 degree point and f-3dB fall on 1 MHz at tt, 27 C. ``tests/test_predict.py`` holds its Q with finite gain alone to the one-pole hand formula, with unequal gains and capacitors so that a factor of 2 or a swap of the two OTAs fails. The ``f3db`` rows hold after extraction and the trim at every corner and temperature, 986.6 to 1009.8 kHz, at 998.7 kHz at tt and 27 C. Not built yet: the compare step.
+     - The tool sizes the mirror pole to 44.5 MHz or more at every corner, counting the mirror node's wiring from the extracted cells. The input pair's transit time adds about as much excess phase again, and the tool predicts both: -0.86 to -1.04 degrees at 1 MHz at the process corners, against -1.06 to -1.20 degrees from the ``ota`` bench after extraction (Transconductor cells, section Predicted and measured figures). ``zarif_sizer.predict`` solves the section with finite gain, the doublet, the pair's delay, the node parasitics and the load, and pre-distorts C1 and C2 so that the -90 degree point and f-3dB fall on 1 MHz at tt, 27 C. ``tests/test_predict.py`` holds its Q with finite gain alone to the one-pole hand formula, with unequal gains and capacitors so that a factor of 2 or a swap of the two OTAs fails. The ``f3db`` rows hold after extraction and the trim at every corner and temperature, 982.1 to 1020.1 kHz, at 1010.1 kHz at tt and 27 C. Not built yet: the compare step.
    * - R5
      - With OTA2 drawn as two copies of one unit there were no separate widths for the gm1/gm2 swap fault to exchange, and swapping the pairs alone could pass.
      - blocks the named fault
      - OTA1 and OTA2 are separate cells with their own sizes, and OTA2 has twice the fingers of OTA1 in every device.
-     - ``ota_gm1`` and ``ota_gm2`` have their own entries in the sizes file, and ``tests/test_sizes.py`` fails CI where the committed OTA2 is not OTA1 doubled (R10). The layout plan is tested to double every device, the tail of OTA2 in twice the rows of OTA1's (``tests/test_layout_plan.py``). Both cells pass drc, lvs and pex in ``signoff run``. The ``gm_width_swap`` fault exchanges every finger count of the two cells in the committed sizes, and its build makes the schematics, netlists and layouts again. The ``f3db`` row caught it at all 15 points with 1391 to 1416 kHz, against the tool's prediction of 1398 kHz at tt and 27 C, and ``gm_width_swap_sizes`` saw ``tests/test_sizes.py`` fail on the same patch.
+     - ``ota_gm1`` and ``ota_gm2`` have their own entries in the sizes file, and ``tests/test_sizes.py`` fails CI where the committed OTA2 is not OTA1 doubled (R10). The layout plan is tested to double every device, the tail of OTA2 in twice the rows of OTA1's (``tests/test_layout_plan.py``). Both cells pass drc, lvs and pex in ``signoff run``. The ``gm_width_swap`` fault exchanges every finger count of the two cells in the committed sizes, and its build makes the schematics, netlists and layouts again. The ``f3db`` row caught it at all 15 points with 1387 to 1416 kHz, against the tool's prediction of 1398 kHz at tt and 27 C, and ``gm_width_swap_sizes`` saw ``tests/test_sizes.py`` fail on the same patch.
    * - R6
      - A series res_high_po and res_xhigh_po resistor is zero-TC only in simulation, since ngspice does not apply the TC of res_xhigh_po.
      - degrades margin
      - The core resistor is res_high_po alone, and its f0 drift of +3.4 % and -2.9 % is budgeted.
-     - The device tables hold res_high_po at the three passive corners and temperatures, with ngspice's TC: -2.7 % at -40 C and +3.2 % at 85 C against 27 C for 20 um of length (Device tables, section Passives). The drift is now measured through the core, whose gm·R rises with temperature and takes up most of the resistor's coefficient. The ``gm1_drift`` row holds gm of OTA1 at -40 and 85 C against 27 C at 0.989 to 0.997 after extraction (Constant-gm bias, section Tracking over temperature). The VCM divider of res_xhigh_po is a ratio of like units, so the coefficient that ngspice leaves out cancels in it. The ``f3db`` rows at -40 and 85 C hold after the 27 C trim, with f-3dB from 986.6 to 1002.9 kHz there (Lowpass block gmc_lpf).
+     - The device tables hold res_high_po at the three passive corners and temperatures, with ngspice's TC: -2.7 % at -40 C and +3.2 % at 85 C against 27 C for 20 um of length (Device tables, section Passives). The drift is now measured through the core, whose gm·R rises with temperature and takes up most of the resistor's coefficient. The ``gm1_drift`` row holds gm of OTA1 at -40 and 85 C against 27 C at 0.989 to 0.997 after extraction (Constant-gm bias, section Tracking over temperature). The VCM divider of res_xhigh_po is a ratio of like units, so the coefficient that ngspice leaves out cancels in it. The ``f3db`` rows at -40 and 85 C hold after the 27 C trim, with f-3dB from 982.1 to 1011.7 kHz there (Lowpass block gmc_lpf).
    * - R7
      - An excess noise factor of 2 understates the thermal noise; the kit's models give n near 5 for this OTA, which with 5 pF would use up the noise budget before flicker.
      - degrades margin
@@ -76,9 +76,15 @@ The plan of ``gmc_lpf`` was reviewed once before any design work. The review wor
      - gm follows R as R to the power -0.9 near moderate inversion, so R from 0.714 to 1.429 of nominal gives gm of 1.356 to 0.723 at tt, short of 0.70 to 1.40, with only 4 % margin to the 0.750 that ss_rclow needs.
      - misses a row
      - Size the resistor span from the gm(R) of the core, and use the same exponent in the code arithmetic.
-     - The tool solves gm of OTA1 through the core from the device tables, finds the exponent 0.951 and spans the string from 0.686 to 1.510 of nominal. ``tests/test_bias.py`` holds the code arithmetic to that exponent and refuses a code outside 0 to 63. The ``trim_least`` and ``trim_greatest`` rows of ``signoff run`` hold gm at code 0 at 0.72 or less and at code 63 at 1.36 or more of gm at the nominal code, at every corner and temperature after extraction: 0.667 to 0.679 and 1.424 to 1.448, inside the plan's 0.70 and 1.40 as well (Constant-gm bias, section Trim). The ``trim_code`` and ``f3db`` rows hold at ss_rclow and ff_rchigh after the trim, with codes 15 and 54 and f-3dB from 986.6 to 1009.8 kHz.
+     - The tool solves gm of OTA1 through the core from the device tables, finds the exponent 0.953 and spans the string from 0.615 to 1.623 of nominal (R14). ``tests/test_bias.py`` holds the code arithmetic to that exponent and refuses a code outside 0 to 63. The ``trim_least`` and ``trim_greatest`` rows of ``signoff run`` hold gm at code 0 at 0.65 or less and at code 63 at 1.52 or more of gm at the nominal code, at every corner and temperature after extraction: 0.621 to 0.634 and 1.573 to 1.610, beyond the plan's 0.70 and 1.40 at both ends (Constant-gm bias, section Trim). The ``trim_code`` and ``f3db`` rows hold at ss_rclow and ff_rchigh after the trim, with codes 20 and 51 and f-3dB from 982.1 to 1020.1 kHz.
    * - R13
      - Tail mismatch sets the gm ratio in weak inversion. With the first-landing tails (4 to 8 um² at L = 1 um) the reviewer's 30 samples at tt gave a sigma of f-3dB of 4 % after the trim, worst +9.3 %, and worst -12.6 % at -40 C after a 27 C trim, while the locked mismatch rows run at 27 C alone.
      - degrades margin
      - Size the tails and their reference for matching, the tail ratio within 2 ± 4 % on 30 samples, and add the project's own f-3dB mismatch rows at -40 and 85 C after the 27 C trim.
-     - The tool sizes the tails to L = 4 um with 9 and 18 fingers for a predicted sigma of the tail ratio of 1.13 % (Transconductor cells, section Sizing), and one reference feeds both tails (Constant-gm bias, section Shared reference). ``tests/test_transconductor.py`` holds the predicted sigma to Pelgrom's law with the kit's threshold mismatch of nfet_01v8_lvt, checks that constant against the kit's models, and holds the tail search to the design tail and to a refusal where no tail can match. The ``tail_ratio`` row of ``signoff run`` holds the ratio within 1.92 to 2.08 on 30 samples at tt after extraction, and the samples gave 1.9459 to 2.0364. The locked mismatch rows hold on 30 samples at tt and 27 C, f-3dB from 970.4 to 1039.6 kHz, and the project's rows ``f3db_mismatch_temperature`` and ``passband_gain_mismatch_temperature`` hold the same samples, trimmed at 27 C, at -40 and 85 C, f-3dB from 946.7 to 1036.1 kHz (Lowpass block gmc_lpf).
+     - The tool sizes the tails to L = 4 um with 9 and 18 fingers for a predicted sigma of the tail ratio of 1.13 % (Transconductor cells, section Sizing), and one reference feeds both tails (Constant-gm bias, section Shared reference). ``tests/test_transconductor.py`` holds the predicted sigma to Pelgrom's law with the kit's threshold mismatch of nfet_01v8_lvt, checks that constant against the kit's models, and holds the tail search to the design tail and to a refusal where no tail can match. The ``tail_ratio`` row of ``signoff run`` holds the ratio within 1.92 to 2.08 on 30 samples at tt after extraction, and the samples gave 1.9660 to 2.0361. The locked mismatch rows hold on 30 samples at tt and 27 C, f-3dB from 956.3 to 1046.1 kHz, and the project's rows ``f3db_mismatch_temperature`` and ``passband_gain_mismatch_temperature`` hold the same samples, trimmed at 27 C, at -40 and 85 C, f-3dB from 941.6 to 1058.4 kHz (Lowpass block gmc_lpf).
+
+   * - R14
+     - The trim range is short at the passive corners once mismatch is counted. In the review's schematic runs the bias spread f0 with a sigma of 5.5 % before the trim, at ff_rchigh 30 samples needed codes 49 to 62 and at ss_rclow one sample needed code 0. Covering both passive corners at 3 sigma needs 0.655 to 1.50 of nominal gm, and the trim gave 0.667 to 1.42. The locked mismatch rows run at tt alone, so sign-off did not see it.
+     - yield loss of a few per cent at the passive corners
+     - Size the span from the spread of f0 before the trim, the passive corners at 3 sigma with two codes to spare at each end, with the nominal code in the middle, and add the project's f-3dB and trim code rows on 30 samples at ss_rclow and ff_rchigh.
+     - The rows ``f3db_mismatch_passive`` and ``trim_code_mismatch_passive`` of ``signoff run`` hold f-3dB within the specification and the code within 2 to 61 on 30 samples at ss_rclow and ff_rchigh, at -40, 27 and 85 C after extraction. Run on the design before the change (``signoff sim signoff/gmc_lpf.toml ac`` at each passive corner on 25 December 2026), they were met: codes 11 to 26 at ss_rclow and 52 to 60 at ff_rchigh, f-3dB from 944.5 to 1050.3 kHz. The margin rested on a sample draw, since that span of 0.667 to 1.448 of nominal gm left about 2 sigma at ff_rchigh. The tool now predicts the spread from the kit's threshold mismatch and the sensitivity of each device, 6.08 % at tt, and sizes the span to about 0.62 to 1.60 of nominal gm (Constant-gm bias, sections Sizing and Spread of f0 before the trim). ``tests/test_bias.py`` holds the coverage budget with cases just met and just missed, and the two largest sensitivities to ngspice. After the change the sign-off run gave codes 10 to 32 at ss_rclow and 46 to 58 at ff_rchigh, f-3dB from 937.3 to 1069.6 kHz, and a spread of gm before the trim of 5.3 to 6.0 % on its samples (Lowpass block gmc_lpf).

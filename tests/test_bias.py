@@ -156,10 +156,6 @@ def one_corner(design, where=bias.NOMINAL, **changes):
 
 
 PAST = [
-    pytest.param("least_code_ratio", BUDGET.gm_low * (1 + STEP),
-                 f"gm at code 0 is .* of nominal, above {BUDGET.gm_low:g}", id="least-ratio"),
-    pytest.param("greatest_code_ratio", BUDGET.gm_high * (1 - STEP),
-                 f"gm at code {bias.CODES - 1} is .* of nominal, below {BUDGET.gm_high:g}", id="greatest-ratio"),
     pytest.param("largest_step", BUDGET.step_max * (1 + STEP),
                  f"the largest trim step is .*, above {BUDGET.step_max:.0%}", id="largest-step"),
     pytest.param("core_vds_v", BUDGET.core_vds_min_v * (1 - STEP),
@@ -182,10 +178,6 @@ def test_budget_just_missed(design, figure, value, message):
 
 
 @pytest.mark.parametrize("figure, value", [
-    pytest.param("least_code_ratio", BUDGET.gm_low * (1 - STEP), id="least-ratio"),
-    pytest.param("least_code_ratio", BUDGET.gm_low, id="least-ratio-at"),
-    pytest.param("greatest_code_ratio", BUDGET.gm_high * (1 + STEP), id="greatest-ratio"),
-    pytest.param("greatest_code_ratio", BUDGET.gm_high, id="greatest-ratio-at"),
     pytest.param("largest_step", BUDGET.step_max * (1 - STEP), id="largest-step"),
     pytest.param("largest_step", BUDGET.step_max, id="largest-step-at"),
     pytest.param("least_step", STEP, id="least-step"),
@@ -204,6 +196,137 @@ def test_budget_names_the_corner_that_misses(design, figure, value, message, fai
     problems = bias.verify(replace(design, figures=figures), BUDGET)
     assert len(problems) == 1, problems
     assert re.match(f"^ss, -40 C: {message}", problems[0]), problems[0]
+
+
+# coverage of the corners by the trim
+
+SPARE, TOP = BUDGET.spare_codes, bias.CODES - 1 - BUDGET.spare_codes
+# fast part's code, slow part's code, message
+COVERAGE_PAST = [
+    pytest.param((SPARE - MARGIN, 30.0), f"a part 3 sigma fast needs code {SPARE - MARGIN:.1f}, below {SPARE}",
+                 id="fast-below-spare"),
+    pytest.param((30.0, TOP + MARGIN), f"a part 3 sigma slow needs code {TOP + MARGIN:.1f}, above {TOP}",
+                 id="slow-above-spare"),
+]
+
+
+def coverage(design, corner, codes):
+    return replace(design, coverage={**design.coverage, corner: codes})
+
+
+def test_coverage_keeps_the_spare_codes(design):
+    assert set(design.coverage) == set(bias.CORNERS)
+    for corner, (fast, slow) in design.coverage.items():
+        assert SPARE <= fast < slow <= TOP, corner
+
+
+@pytest.mark.parametrize("codes, message", COVERAGE_PAST)
+def test_coverage_just_missed(design, codes, message):
+    problems = bias.verify(coverage(design, "ss_rclow", codes), BUDGET)
+    assert len(problems) == 1, problems
+    assert problems[0] == f"ss_rclow, 27 C: {message}"
+
+
+@pytest.mark.parametrize("codes", [(SPARE, 30.0), (30.0, TOP)], ids=["fast-at-spare", "slow-at-spare"])
+def test_coverage_just_met(design, codes):
+    assert bias.verify(coverage(design, "ff_rchigh", codes), BUDGET) == []
+
+
+@pytest.mark.parametrize("failing_first", [True, False], ids=["failing-first", "failing-last"])
+@pytest.mark.parametrize("codes, message", COVERAGE_PAST)
+def test_coverage_names_the_corner_that_misses(design, codes, message, failing_first):
+    others = {corner: value for corner, value in design.coverage.items() if corner != "ff"}
+    table = {"ff": codes, **others} if failing_first else {**others, "ff": codes}
+    problems = bias.verify(replace(design, coverage=table), BUDGET)
+    assert problems == [f"ff, 27 C: {message}"]
+
+
+def test_coverage_not_predicted_is_a_miss(design):
+    assert bias.verify(replace(design, coverage={}), BUDGET) == ["the trim's coverage of the corners was not predicted"]
+
+
+# spread of f0 before the trim
+
+def test_threshold_sigma_follows_the_gate_area(design):
+    """Pelgrom's law by hand for MN1, two fingers of 4 by 1.5 um of nfet_01v8_lvt: 5.456 mV um over sqrt(12 um2)."""
+    share = next(share for share in design.shares if (share.cell, share.device) == (emit.BIAS_CELL, "MN1"))
+    assert share.area_um2 == pytest.approx(12.0)
+    assert share.threshold_sigma_v == pytest.approx(5.456e-3 / 12 ** 0.5, rel=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["as-listed", "reversed"])
+def test_total_sigma_adds_the_shares_in_quadrature(order):
+    shares = [bias.Share("cell", "A", "nfet_01v8_lvt", 1.0, 3e-3, 10.0),
+              bias.Share("cell", "B", "pfet_01v8_lvt", 1.0, 1e-3, -40.0)][::order]
+    assert bias.total_sigma(shares) == pytest.approx(0.05, rel=1e-12)
+
+
+def shifted_deck(library, code, device, gate, shift_v):
+    """The bias and both OTAs at tt, 27 C with one device's gate moved by shift_v, which for a pfet raises its
+    threshold magnitude and for an nfet lowers its threshold."""
+    text = NETLIST.read_text()
+    netlist = []
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == [f"X{device}"]:
+            words[2] = "shifted"
+            line = " ".join(words)
+        if line.lower().startswith(".ends"):
+            netlist.append(f"vshift shifted {gate} {shift_v:g}")
+        netlist.append(line)
+    trims = "\n".join(f"vtrim{bit} trim{bit} 0 {VDD * ((code >> bit) & 1):g}" for bit in range(emit.TRIM_BITS))
+    ports = " ".join(f"trim{bit}" for bit in reversed(range(emit.TRIM_BITS)))
+    otas = "\n".join(f".include {OTA_NETLISTS[index]}" for index in range(2))
+    body = "\n".join(netlist)
+    return f"""* bias_gm and both OTAs with {device} shifted by {shift_v:g} V
+.lib {library} tt
+.temp 27
+{body}
+{otas}
+vdd vdd 0 {VDD:g}
+vcm cm 0 0.78
+{trims}
+xbias vbn1 vbn2 {ports} vdd 0 bias_gm
+vin1 in1 cm dc 0 ac 1
+x1 in1 cm out1 vbn1 vdd 0 ota_gm1
+vout1 out1 cm 0
+vin2 in2 cm dc 0 ac 1
+x2 in2 cm out2 vbn2 vdd 0 ota_gm2
+vout2 out2 cm 0
+.control
+set num_threads=1
+op
+ac lin 1 100 100
+let gm1 = mag(i(vout1))
+let gm2 = mag(i(vout2))
+print gm1 gm2
+.endc
+.end
+"""
+
+
+OTA_NETLISTS = [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in emit.OTA_CELLS]
+
+
+@pytest.mark.parametrize("device, gate, sign", [("MP2", "y", 1), ("MN1", "x", -1)])
+def test_sensitivity_against_ngspice(design, tmp_path, device, gate, sign):
+    """d ln f0 / d Vth of the two largest shares, with f0 as sqrt(gm1 gm2), against ngspice with the device's gate
+    moved 1 mV either way. A pfet's threshold magnitude rises as its gate rises, an nfet's as its gate falls."""
+    check_netlist()
+    for netlist in OTA_NETLISTS:
+        if not netlist.is_file():
+            pytest.fail(f"{netlist.relative_to(ROOT)} is missing; make netlists writes it")
+    library = kit_library()
+    logs = []
+    for step in (1e-3, -1e-3):
+        deck = shifted_deck(library, design.sizes.nominal_code, device, gate, sign * step)
+        found = simulate(deck, tmp_path / f"{device}{step:+g}", library)
+        assert "gm1" in found and "gm2" in found, f"the {device} deck printed no gm"
+        logs.append(0.5 * (np.log(found["gm1"]) + np.log(found["gm2"])))
+    measured = (logs[0] - logs[1]) / 2e-3
+    share = next(share for share in design.shares if (share.cell, share.device) == (emit.BIAS_CELL, device))
+    # 10 % fails a swapped sense or a factor of 2 and leaves room for the grid of the tables
+    assert share.sensitivity_per_v == pytest.approx(measured, rel=0.10)
 
 
 # core string
@@ -256,7 +379,8 @@ def test_sizes_writer_round_trips_the_bias(designed, design, tmp_path):
 # trim against the passive spread
 
 def test_trim_covers_the_passive_spread(design, passives):
-    """At 27 C the trim reaches the gm that puts gm/C of each corner back on its tt value."""
+    """At 27 C the trim reaches the gm that puts gm/C of each corner back on its tt value, for a part whose f0
+    lies 3 sigma either side."""
     side = max(passives.capacitor_sides_um)
     index = list(passives.temperatures_c).index(bias.NOMINAL[1])
     nominal = design.figures[bias.NOMINAL]
@@ -265,7 +389,8 @@ def test_trim_covers_the_passive_spread(design, passives):
         figures = design.figures[corner, bias.NOMINAL[1]]
         moved = passives.capacitor_f[bias.CORNERS[corner][1]][side][index] / capacitance
         needed = moved * nominal.gm1_us / figures.gm1_us
-        assert figures.least_code_ratio < needed < figures.greatest_code_ratio, (corner, needed)
+        spread = np.exp(BUDGET.spread_sigmas * design.sigma)
+        assert figures.least_code_ratio < needed / spread < needed * spread < figures.greatest_code_ratio, corner
 
 
 def test_passive_crossings_need_the_most_trim(design, passives):

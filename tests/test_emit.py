@@ -396,6 +396,76 @@ def test_committed_bias_schematic_matches_the_sizes(core):
     assert (SCHEMATICS / f"{BIAS}.sch").read_text() == emit.bias_schematic(core)
 
 
+# bias schematic placement
+
+TITLE = re.compile(r"^T \{([^}]*)\} -?\d+ -?\d+ 0 0 0\.4 0\.4 \{\}$", re.M)
+GROUPS = {"pfet mirror", "core", "trim string", "reference", "vcm divider", "start-up"}
+MIRROR_ROW = ("MP1", "MP2", "MP3", "MP4")
+CORE_NFETS = ("MC1", "MN1", "MC2", "MN2", "MV")
+# widest column band of the string and its switches
+STRING_BAND = 300
+
+
+def read_places(text):
+    places = {}
+    for match in filter(None, map(DEVICE.match, text.splitlines())):
+        name = re.search(r"\bname=(\w+)", match.group(6)).group(1)
+        places[name] = (int(match.group(2)), int(match.group(3)))
+    return places, set(TITLE.findall(text))
+
+
+def placement_faults(core, places, titles):
+    """The ways in which the bias schematic is not drawn by function. Schematic y grows downwards."""
+    faults = []
+    if max(places[name][1] for name in MIRROR_ROW) >= min(places[name][1] for name in CORE_NFETS):
+        faults.append("the pfet mirror row is not above the core")
+    if places["MC1"][1] >= places["MN1"][1] or places["MC2"][1] >= places["MN2"][1]:
+        faults.append("a cascode is not above its core device")
+    string = [name for name, *_ in emit.bias_resistors(core) if name.startswith(("RF", "RB"))]
+    switches = [f"MS{bit}" for bit in range(emit.TRIM_BITS)]
+    band = [places[name][0] for name in string + switches]
+    if max(band) - min(band) > STRING_BAND:
+        faults.append("the string and its switches are not in one column band")
+    rows = [places[name][1] for name in ["MN2", *string]]
+    if rows != sorted(set(rows)):
+        faults.append("the string does not descend from s in string order")
+    for bit, switch in enumerate(switches):
+        segment = [places[name][1] for name in string if name.startswith(f"RB{bit}_")]
+        if not min(segment) <= places[switch][1] <= max(segment):
+            faults.append(f"{switch} is not beside its segment")
+    if len(set(places.values())) < len(places):
+        faults.append("two devices share an origin")
+    faults += [f"no title {title}" for title in sorted(GROUPS - titles)]
+    return faults
+
+
+def test_bias_schematic_is_drawn_by_function(core):
+    assert placement_faults(core, *read_places(emit.bias_schematic(core))) == []
+
+
+def _moved(places, names, dx=0, dy=0):
+    return dict(places, **{name: (places[name][0] + dx, places[name][1] + dy) for name in names})
+
+
+@pytest.mark.parametrize("edit, fault", [
+    (lambda places: _moved(places, MIRROR_ROW, dy=5000), "the pfet mirror row is not above the core"),
+    (lambda places: dict(places, MC1=places["MN1"], MN1=places["MC1"]), "a cascode is not above its core device"),
+    (lambda places: dict(places, RF1=places["RB0_1"], RB0_1=places["RF1"]),
+     "the string does not descend from s in string order"),
+    (lambda places: _moved(places, ["MS0"], dx=1000), "the string and its switches are not in one column band"),
+    (lambda places: dict(places, MS0=places["MS5"], MS5=places["MS0"]), "MS0 is not beside its segment"),
+    (lambda places: dict(places, MR=places["MRC"]), "two devices share an origin"),
+])
+def test_placement_check_sees_a_misplaced_group(core, edit, fault):
+    places, titles = read_places(emit.bias_schematic(core))
+    assert fault in placement_faults(core, edit(places), titles)
+
+
+def test_placement_check_sees_a_missing_title(core):
+    places, titles = read_places(emit.bias_schematic(core))
+    assert placement_faults(core, places, titles - {"start-up"}) == ["no title start-up"]
+
+
 # capacitor arrays
 
 FILTER = emit.FILTER_CELL

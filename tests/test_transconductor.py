@@ -291,14 +291,15 @@ def test_excess_phase_of_doublet_and_transit(frequency, pole, transit, expected)
 KIT_MODELS = Path("sky130A") / "libs.tech" / "combined" / "continuous" / "models_global.spice"
 
 
-def test_threshold_mismatch_is_the_kit_value():
+@pytest.mark.parametrize("model", devices.MODELS)
+def test_threshold_mismatch_is_the_kit_value(model):
     root = os.environ.get("PDK_ROOT")
     if not root or not (Path(root) / KIT_MODELS).is_file():
         pytest.fail(f"the kit's {KIT_MODELS} is missing under PDK_ROOT")
     text = (Path(root) / KIT_MODELS).read_text()
-    found = re.search(r"sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt\s*=\s*([0-9.eE+-]+)", text)
-    assert found, "the kit names no threshold mismatch of nfet_01v8_lvt"
-    assert transconductor.NFET_VTH_MISMATCH_V_UM == float(found.group(1))
+    found = re.search(rf"sw_mm_vth0_sky130_fd_pr__{model}\s*=\s*([0-9.eE+-]+)", text)
+    assert found, f"the kit names no threshold mismatch of {model}"
+    assert devices.THRESHOLD_MISMATCH_V_UM[model] == float(found.group(1))
 
 
 def test_tail_ratio_sigma_against_hand_calculation(designed, tables):

@@ -4,8 +4,8 @@ from dataclasses import dataclass, field, replace
 import numpy as np
 
 from . import devices, transconductor
-from .emit import (BIAS_PART_MODELS, CORE_RESISTOR, DIVIDER_RESISTOR, RESISTOR_WIDTHS_UM, TRIM_BITS, Bias, Part,
-                   Resistor)
+from .emit import (BIAS_CELL, BIAS_PART_MODELS, CORE_RESISTOR, DIVIDER_RESISTOR, OTA_CELLS, RESISTOR_WIDTHS_UM,
+                   TRIM_BITS, Bias, Part, Resistor)
 from .errors import SpecificationError
 
 NFET, PFET = devices.MODELS
@@ -34,9 +34,10 @@ ROUNDS = 5
 class Budget:
     """The budgets that the bias core is sized to."""
 
-    # gm range of the trim against gm at the nominal code
-    gm_low: float = 0.70
-    gm_high: float = 1.40
+    # the trim reaches the gm that each corner needs with the mismatch of f0 at this many sigma either way, and
+    # keeps this many codes to spare at each end
+    spread_sigmas: float = 3.0
+    spare_codes: int = 2
     step_max: float = 0.03
     # drain voltage of the core devices at every corner and temperature: four thermal voltages at -40 C keep them
     # saturated
@@ -45,9 +46,6 @@ class Budget:
     cascode_vds_min_v: float = 0.1
     # closed-switch resistance against the least segment at every corner and temperature
     switch_fraction_max: float = 0.2
-    # the trim is sized this far past both ends of its range, for the corners and temperatures between the
-    # points that set it
-    range_allowance: float = 0.025
 
 
 # Start-up latch and its hold capacitors, sized by simulation of the power-up and not from the tables. The hold
@@ -108,6 +106,14 @@ class Design:
     exponent: float
     figures: dict = field(repr=False)
     drift: dict = field(repr=False)
+    # each mismatched device's share of the spread of f0 at tt, 27 C, and the codes that the trim needs at each
+    # corner at 27 C for a part at the spread's ends, by corner
+    shares: tuple = field(default=(), repr=False)
+    coverage: dict = field(default_factory=dict, repr=False)
+
+    @property
+    def sigma(self):
+        return total_sigma(self.shares)
 
 
 def weak_inversion_gm_r(ratio):
@@ -198,30 +204,36 @@ def gate_voltage(model, corner, temperature, length, current, vds=None, vsb=0.0,
     return grid[above - 1] + fraction * (grid[above] - grid[above - 1])
 
 
-def solve_core(tables, parts, resistance, corner, temperature, vdd):
+def solve_core(tables, parts, resistance, corner, temperature, vdd, offsets=None):
     """The running solution of the core for each resistance in `resistance`: MN2 (the wide device) with the
     resistor in its source, MN1 at the same drain voltage under its cascode, the pfet mirror, and the cascode gate
-    from the level diode."""
+    from the level diode. `offsets` gives a threshold shift in volts to MN1, MN2, MP1 or MP2."""
+    shift = {name: 0.0 for name in ("MN1", "MN2", "MP1", "MP2")} | (offsets or {})
     nfet, pfet = tables[NFET], tables[PFET]
     core, wide, level, mirror, feed = (parts[name] for name in ("core", "wide", "level", "mirror", "level_feed"))
     resistance = np.atleast_1d(np.asarray(resistance, dtype=float))
 
+    def inside(model, vgs):
+        return np.clip(vgs, model.vgs[0], model.vgs[-1])
+
     def branch(current, clip=False):
         # pfet diode on the wide side carries `current`; its copies feed MN1 and the level diode
-        vsg = gate_voltage(pfet, corner, temperature, mirror.l_um, current / mirror.fingers, clip=clip)
-        level_current = feed.fingers * pfet.current(corner, temperature, mirror.l_um, vsg, vsg)
+        vsg = gate_voltage(pfet, corner, temperature, mirror.l_um, current / mirror.fingers, clip=clip) + shift["MP2"]
+        level_current = feed.fingers * pfet.current(corner, temperature, mirror.l_um, inside(pfet, vsg),
+                                                    inside(pfet, vsg))
         level_v = gate_voltage(nfet, corner, temperature, level.l_um, level_current / level.fingers, clip=clip)
         drain = np.full(current.shape, 0.1)
         gate = np.full(current.shape, 0.4)
         for _ in range(4):
-            narrow = mirror.fingers * pfet.current(corner, temperature, mirror.l_um, vsg,
+            narrow = mirror.fingers * pfet.current(corner, temperature, mirror.l_um, inside(pfet, vsg - shift["MP1"]),
                                                    np.clip(vdd - gate, pfet.vds[0], pfet.vds[-1]))
-            gate = gate_voltage(nfet, corner, temperature, core.l_um, narrow / core.fingers, drain, clip=clip)
+            gate = gate_voltage(nfet, corner, temperature, core.l_um, narrow / core.fingers, drain,
+                                clip=clip) + shift["MN1"]
             cascode = gate_voltage(nfet, corner, temperature, core.l_um, narrow / core.fingers,
                                    np.maximum(gate - drain, nfet.vds[0]), np.minimum(drain, nfet.vsb[-1]), clip)
             drain = np.maximum(level_v - cascode, nfet.vds[0])
         source = current * resistance.reshape(resistance.shape + (1,) * (current.ndim - resistance.ndim))
-        vgs = np.clip(gate - source, nfet.vgs[0], nfet.vgs[-1])
+        vgs = np.clip(gate - source - shift["MN2"], nfet.vgs[0], nfet.vgs[-1])
         carried = wide.fingers * nfet.current(corner, temperature, wide.l_um, vgs, drain,
                                               np.minimum(source, nfet.vsb[-1]))
         return carried, vsg, gate, drain, level_v, narrow
@@ -241,14 +253,16 @@ def solve_core(tables, parts, resistance, corner, temperature, vdd):
     carried, vsg, gate, drain, level_v, narrow = branch(current)
     if np.any(np.abs(carried / current - 1) > 1e-3):
         raise SpecificationError("bias core", f"does not solve at {corner}, {temperature:g} C")
-    gm = core.fingers * nfet.point(corner, temperature, core.l_um, gate, drain).gm
+    gm = core.fingers * nfet.point(corner, temperature, core.l_um, gate - shift["MN1"], drain).gm
     return Core(current=current, gm=gm, resistance=resistance, gate_v=gate, drain_v=drain, diode_v=vdd - vsg,
                 level_v=level_v, mirror_current=narrow)
 
 
-def reference(tables, parts, core, corner, temperature, vdd, vce):
+def reference(tables, parts, core, corner, temperature, vdd, vce, offsets=None):
     """Current of the reference and its drain voltage for each solution in `core`: a copy of the core current into
-    the tail replica, held under the pair replica whose gate sits at vce."""
+    the tail replica, held under the pair replica whose gate sits at vce. `offsets` gives a threshold shift in volts
+    to MP4, MR or MRC."""
+    shift = {name: 0.0 for name in ("MP4", "MR", "MRC")} | (offsets or {})
     nfet, pfet = tables[NFET], tables[PFET]
     mirror, feed, replica, cascode = (parts[name] for name in ("mirror", "reference_feed", "reference",
                                                                "reference_cascode"))
@@ -256,36 +270,109 @@ def reference(tables, parts, core, corner, temperature, vdd, vce):
     gate = np.full(vsg.shape, 0.45)
     drain = np.full(vsg.shape, 0.3)
     for _ in range(6):
-        current = feed.fingers * pfet.current(corner, temperature, mirror.l_um, vsg,
+        current = feed.fingers * pfet.current(corner, temperature, mirror.l_um, vsg - shift["MP4"],
                                               np.clip(vdd - gate, pfet.vds[0], pfet.vds[-1]))
-        gate = gate_voltage(nfet, corner, temperature, replica.l_um, current / replica.fingers, drain)
+        gate = gate_voltage(nfet, corner, temperature, replica.l_um, current / replica.fingers, drain) + shift["MR"]
         lift = gate_voltage(nfet, corner, temperature, cascode.l_um, current / cascode.fingers,
-                            np.maximum(gate - drain, nfet.vds[0]), np.minimum(drain, nfet.vsb[-1]))
+                            np.maximum(gate - drain, nfet.vds[0]), np.minimum(drain, nfet.vsb[-1])) + shift["MRC"]
         drain = vce - lift
     return current, drain
 
 
-def _ota(tables, cell_parts, finger_current, reference_vds, corner, temperature, vcm, vdd):
+def _ota(tables, cell_parts, finger_current, reference_vds, corner, temperature, vcm, vdd, offsets=None):
     point = transconductor.operate(tables, cell_parts, finger_current, corner, temperature,
-                                   np.full(np.shape(finger_current), vcm), vdd, reference_vds=reference_vds)
+                                   np.full(np.shape(finger_current), vcm), vdd, reference_vds=reference_vds,
+                                   offsets=offsets)
     if not np.all(point.valid):
         raise SpecificationError("bias", f"the OTA does not solve through the bias at {corner}, {temperature:g} C")
     return point.gm, point.tail
 
 
+def _through(tables, parts, cells, resistance, process, temperature, vcm, vdd, vce, offsets=None):
+    """The core, the reference current and its drain voltage, and gm and the tail voltage of each OTA, for each
+    string resistance in `resistance`. `offsets` gives threshold shifts in volts by (cell, device), for the devices
+    of MISMATCHED."""
+    offsets = offsets or {}
+    own = {device: value for (cell, device), value in offsets.items() if cell == BIAS_CELL}
+    core = solve_core(tables, parts, resistance, process, temperature, vdd, own)
+    current, drain = reference(tables, parts, core, process, temperature, vdd, vce, own)
+    finger_current = current / parts["reference"].fingers
+    results = []
+    for cell, cell_parts in zip(OTA_CELLS, cells):
+        # the tails copy the gate voltage of MR, so a shift of MR reaches them with the opposite sign
+        shifts = {device: value for (name, device), value in offsets.items() if name == cell}
+        shifts["M5"] = shifts.get("M5", 0.0) - own.get("MR", 0.0)
+        results.append(_ota(tables, cell_parts, finger_current, drain, process, temperature, vcm, vdd, shifts))
+    return core, current, drain, [gm for gm, _ in results], [tail for _, tail in results]
+
+
+def divided_vcm(sizes, vdd):
+    return vdd * sizes.divider_lower / (sizes.divider_upper + sizes.divider_lower)
+
+
 def operate(tables, passives, sizes, cells, codes, corner, temperature, vcm, vdd):
     """gm of each OTA through the bias at each of `codes`, with the core, the reference current and its drain
     voltage, and the tail voltage of each OTA."""
-    process = CORNERS[corner][0]
-    codes = np.atleast_1d(codes)
     resistance = np.array([string_resistance(tables, passives, sizes, int(code), corner, temperature, vdd)
-                           for code in codes])
-    core = solve_core(tables, sizes.parts, resistance, process, temperature, vdd)
-    vce = vdd * sizes.divider_lower / (sizes.divider_upper + sizes.divider_lower)
-    current, drain = reference(tables, sizes.parts, core, process, temperature, vdd, vce)
-    finger_current = current / sizes.parts["reference"].fingers
-    results = [_ota(tables, parts, finger_current, drain, process, temperature, vcm, vdd) for parts in cells]
-    return core, current, drain, [gm for gm, _ in results], [tail for _, tail in results]
+                           for code in np.atleast_1d(codes)])
+    return _through(tables, sizes.parts, cells, resistance, CORNERS[corner][0], temperature, vcm, vdd,
+                    divided_vcm(sizes, vdd))
+
+
+# devices whose threshold mismatch moves f0 before the trim, by cell, with the part that sizes each. The input
+# pairs only share the tail current unequally, which moves their summed gm in the second order, and the cascodes,
+# the level diode and its feed set drain voltages alone.
+MISMATCHED = {
+    BIAS_CELL: {"MN1": "core", "MN2": "wide", "MP1": "mirror", "MP2": "mirror", "MP4": "reference_feed",
+                "MR": "reference", "MRC": "reference_cascode"},
+    OTA_CELLS[0]: {"M3": "mirror", "M4": "mirror", "M5": "tail"},
+    OTA_CELLS[1]: {"M3": "mirror", "M4": "mirror", "M5": "tail"},
+}
+OFFSET_STEP_V = 1e-3
+
+
+@dataclass(frozen=True)
+class Share:
+    """One device's part of the spread of f0 before the trim."""
+
+    cell: str
+    device: str
+    model: str
+    area_um2: float
+    threshold_sigma_v: float
+    sensitivity_per_v: float
+
+    @property
+    def sigma(self):
+        return abs(self.sensitivity_per_v) * self.threshold_sigma_v
+
+
+def total_sigma(shares):
+    """Relative sigma of f0 from independent shares."""
+    return math.sqrt(sum(share.sigma ** 2 for share in shares))
+
+
+def f0_shares(tables, parts, cells, resistance, process, vcm, vdd, vce, temperature=NOMINAL[1]):
+    """Each mismatched device's share of the relative sigma of f0 before the trim, with the string at `resistance`:
+    the sensitivity of ln sqrt(gm1 gm2) to the device's threshold, by a central difference, times the kit's
+    threshold sigma for its gate area."""
+    owners = {BIAS_CELL: parts, OTA_CELLS[0]: cells[0], OTA_CELLS[1]: cells[1]}
+
+    def log_f0(offsets):
+        gms = _through(tables, parts, cells, [resistance], process, temperature, vcm, vdd, vce, offsets)[3]
+        return 0.5 * (math.log(float(gms[0][0])) + math.log(float(gms[1][0])))
+
+    shares = []
+    for cell, roles in MISMATCHED.items():
+        for device, role in roles.items():
+            part = owners[cell][role]
+            area = part.w_um * part.l_um * part.fingers
+            rising = log_f0({(cell, device): OFFSET_STEP_V})
+            falling = log_f0({(cell, device): -OFFSET_STEP_V})
+            shares.append(Share(cell, device, part.model, area,
+                                devices.THRESHOLD_MISMATCH_V_UM[part.model] / math.sqrt(area),
+                                (rising - falling) / (2 * OFFSET_STEP_V)))
+    return tuple(shares)
 
 
 def code_for(design, gm_error):
@@ -339,9 +426,7 @@ def _sizes(parts, passives, resistance, lsb, nominal_code, upper, lower, ron):
 
 
 def _ideal_gm(tables, parts, cells, resistance, corner, temperature, vcm, vdd, vce):
-    core = solve_core(tables, parts, resistance, corner, temperature, vdd)
-    current, drain = reference(tables, parts, core, corner, temperature, vdd, vce)
-    return _ota(tables, cells[0], current / parts["reference"].fingers, drain, corner, temperature, vcm, vdd)[0]
+    return _through(tables, parts, cells[:1], resistance, corner, temperature, vcm, vdd, vce)[3][0]
 
 
 def _resistance_for(tables, parts, cells, gm, corner, temperature, vcm, vdd, vce):
@@ -435,26 +520,59 @@ def design(transconductors, vdd, tables=None, passives=None, budget=Budget()):
     if not candidates:
         raise SpecificationError("bias core", f"no ratio, mirror length and level feed keeps the core saturated: "
                                  f"{shortfall}")
-    # the ratio with the least drift of gm over temperature, judged at the nominal code alone
+    wanted = needs(passives, target)
+    # the ratio with the least drift of gm over temperature, judged at the nominal code alone, where the spread
+    # of f0 does not enter
     best = None
     for ratio, mirror_length, level_fingers, parts, resistance in candidates:
         result = _trimmed(tables, passives, cells, parts, ratio, resistance, vcm, vdd, vce, upper, lower, budget,
-                          ladder=False)
+                          wanted, (), ladder=False)
         spread = max(abs(value - 1) for value in result.drift.values())
         if best is None or spread < best[0]:
             best = (spread, ratio, parts, resistance)
     _, ratio, parts, resistance = best
-    return _trimmed(tables, passives, cells, parts, ratio, resistance, vcm, vdd, vce, upper, lower, budget)
+    shares = f0_shares(tables, parts, cells, resistance, NOMINAL[0], vcm, vdd, vce)
+    return _trimmed(tables, passives, cells, parts, ratio, resistance, vcm, vdd, vce, upper, lower, budget, wanted,
+                    shares)
 
 
-def _exponent(tables, parts, cells, resistance, vcm, vdd, vce, low, high):
-    """The exponent of gm against R over the trim range at tt, 27 C, and the resistances at the range's ends."""
-    ends = []
-    for share in (low, high):
-        nominal = float(_ideal_gm(tables, parts, cells, resistance, *NOMINAL, vcm, vdd, vce)[0])
-        ends.append(_resistance_for(tables, parts, cells, share * nominal, *NOMINAL, vcm, vdd, vce))
-    exponent = math.log(high / low) / math.log(ends[0] / ends[1])
-    return exponent, ends
+def capacitor_factor(passives, corner, temperature=NOMINAL[1]):
+    """MIM capacitance of the largest unit in the table at a corner against the nominal corner at 27 C."""
+    side = max(passives.capacitor_sides_um)
+    index = _temperature_index(passives, temperature)
+    nominal = passives.capacitor_f["nominal"][side][_temperature_index(passives, NOMINAL[1])]
+    return passives.capacitor_f[CORNERS[corner][1]][side][index] / nominal
+
+
+def needs(passives, target):
+    """gm of OTA1 that puts gm/C of each corner back on its value at tt, by corner, at 27 C where the factory trim
+    chooses its code."""
+    return {corner: target * capacitor_factor(passives, corner) for corner in CORNERS}
+
+
+def _span(tables, passives, parts, cells, wanted, sigma, vcm, vdd, vce, budget):
+    """The drawn string, at the nominal passive corner and 27 C, that the codes at the range's spare ends must
+    reach: the greatest and the least over the corners of the resistance that gives each corner its gm, for a part
+    whose f0 lies the budget's sigmas low or high."""
+    highest, lowest = 0.0, math.inf
+    for corner, gm in wanted.items():
+        factor = passive_factor(passives, corner, NOMINAL[1])
+        for sign in (-1, 1):
+            moved = gm * math.exp(sign * budget.spread_sigmas * sigma)
+            drawn = _resistance_for(tables, parts, cells, moved, CORNERS[corner][0], NOMINAL[1], vcm, vdd,
+                                    vce) / factor
+            highest, lowest = max(highest, drawn), min(lowest, drawn)
+    return highest, lowest
+
+
+def _exponent(tables, parts, cells, highest, lowest, vcm, vdd, vce):
+    """The exponent of gm against R between the span's ends at tt, 27 C."""
+    gms = [float(_ideal_gm(tables, parts, cells, value, *NOMINAL, vcm, vdd, vce)[0]) for value in (highest, lowest)]
+    return math.log(gms[1] / gms[0]) / math.log(highest / lowest)
+
+
+def closed_switches(code):
+    return bin(code).count("1")
 
 
 def _switch_fraction(tables, passives, switch, lsb, vdd):
@@ -464,19 +582,18 @@ def _switch_fraction(tables, passives, switch, lsb, vdd):
                for corner in CORNERS for temperature in TEMPERATURES_C)
 
 
-def _trimmed(tables, passives, cells, parts, ratio, resistance, vcm, vdd, vce, upper, lower, budget, ladder=True):
-    low, high = budget.gm_low - budget.range_allowance, budget.gm_high + budget.range_allowance
-    exponent, (highest, lowest) = _exponent(tables, parts, cells, resistance, vcm, vdd, vce, low, high)
-    # the range's ends at every process corner: the widest span the trim must reach
-    for corner in ("ss", "ff"):
-        ideal = float(_ideal_gm(tables, parts, cells, resistance, corner, NOMINAL[1], vcm, vdd, vce)[0])
-        highest = max(highest, _resistance_for(tables, parts, cells, low * ideal, corner, NOMINAL[1], vcm, vdd, vce))
-        lowest = min(lowest, _resistance_for(tables, parts, cells, high * ideal, corner, NOMINAL[1], vcm, vdd, vce))
-    # at code 63 every switch is closed, so the fixed part is the least resistance less six switches
+def _trimmed(tables, passives, cells, parts, ratio, resistance, vcm, vdd, vce, upper, lower, budget, wanted, shares,
+             ladder=True):
+    sigma = total_sigma(shares)
+    highest, lowest = _span(tables, passives, parts, cells, wanted, sigma, vcm, vdd, vce, budget)
+    exponent = _exponent(tables, parts, cells, highest, lowest, vcm, vdd, vce)
+    # R(code) = least + (63 - code) lsb + (closed switches) ron, with the highest and the lowest half a code inside
+    # the spare codes, since the nominal code rounds the whole ladder by up to half a code
+    spare, top = budget.spare_codes, CODES - 1 - budget.spare_codes
     switch = parts["switch"]
-    closed = 0.0
+    ron = 0.0
     for _ in range(2):
-        lsb = (highest - (lowest - closed)) / (CODES - 1)
+        lsb = (highest - lowest - (closed_switches(spare) - closed_switches(top)) * ron) / (top - spare - 1)
         for fingers in range(1, 65):
             switch = replace(switch, fingers=fingers)
             if _switch_fraction(tables, passives, switch, lsb, vdd) <= budget.switch_fraction_max:
@@ -485,29 +602,38 @@ def _trimmed(tables, passives, cells, parts, ratio, resistance, vcm, vdd, vce, u
             raise SpecificationError("trim switch", f"no switch of up to 64 fingers is below "
                                      f"{budget.switch_fraction_max:.0%} of the {lsb:.0f} Ohm least segment at "
                                      "every corner and temperature")
-        closed = TRIM_BITS * switch_resistance(tables, switch, *NOMINAL, vdd)
+        ron = switch_resistance(tables, switch, *NOMINAL, vdd)
     parts = dict(parts, switch=switch)
-    least = lowest - closed
-    ron = closed / TRIM_BITS
+    least = lowest - (spare + 0.5) * lsb - closed_switches(top) * ron
     nominal_code = min(range(CODES), key=lambda code: abs(least + (CODES - 1 - code) * lsb
-                                                            + bin(code).count("1") * ron - resistance))
+                                                            + closed_switches(code) * ron - resistance))
     # the string is built from pieces, so the fixed part takes up the difference that a first string shows
     sizes = _sizes(parts, passives, resistance, lsb, nominal_code, upper, lower, ron)
     built = string_resistance(tables, passives, sizes, nominal_code, "tt", NOMINAL[1], vdd)
     sizes = replace(_sizes(parts, passives, 2 * resistance - built, lsb, nominal_code, upper, lower, ron),
                     resistance_ohm=resistance)
-    figures, drift = _predict(tables, passives, sizes, cells, vcm, vdd, ladder)
-    return Design(sizes=sizes, ratio=ratio, exponent=exponent, figures=figures, drift=drift)
+    figures, drift, ladders = _predict(tables, passives, sizes, cells, vcm, vdd, ladder)
+    coverage = {}
+    if ladder:
+        for corner, gm in wanted.items():
+            rungs = ladders[corner, NOMINAL[1]]
+            coverage[corner] = tuple(float(np.interp(math.log(gm * math.exp(sign * budget.spread_sigmas * sigma)),
+                                                     np.log(rungs), np.arange(CODES), left=-math.inf,
+                                                     right=math.inf))
+                                     for sign in (-1, 1))
+    return Design(sizes=sizes, ratio=ratio, exponent=exponent, figures=figures, drift=drift, shares=shares,
+                  coverage=coverage)
 
 
 def _predict(tables, passives, sizes, cells, vcm, vdd, ladder=True):
-    figures, drift = {}, {}
+    figures, drift, ladders = {}, {}, {}
     codes = np.arange(CODES) if ladder else np.array([0, sizes.nominal_code, CODES - 1])
     for corner in CORNERS:
         for temperature in TEMPERATURES_C:
             core, current, reference_vds, gms, tails = operate(tables, passives, sizes, cells, codes, corner,
                                                                temperature, vcm, vdd)
             gm = gms[0]
+            ladders[corner, temperature] = gm
             steps = gm[1:] / gm[:-1] - 1 if ladder else np.array([np.nan])
             at = sizes.nominal_code if ladder else 1
             level = sizes.parts["level_feed"].fingers / sizes.parts["mirror"].fingers
@@ -523,7 +649,7 @@ def _predict(tables, passives, sizes, cells, vcm, vdd, ladder=True):
     for corner in CORNERS:
         for temperature in TEMPERATURES_C:
             drift[corner, temperature] = figures[corner, temperature].gm1_us / figures[corner, NOMINAL[1]].gm1_us
-    return figures, drift
+    return figures, drift, ladders
 
 
 def verify(result, budget=Budget()):
@@ -531,12 +657,6 @@ def verify(result, budget=Budget()):
     problems = []
     for (corner, temperature), figures in result.figures.items():
         where = f"{corner}, {temperature:g} C"
-        if figures.least_code_ratio > budget.gm_low:
-            problems.append(f"{where}: gm at code 0 is {figures.least_code_ratio:.3f} of nominal, above "
-                            f"{budget.gm_low:g}")
-        if figures.greatest_code_ratio < budget.gm_high:
-            problems.append(f"{where}: gm at code {CODES - 1} is {figures.greatest_code_ratio:.3f} of nominal, below "
-                            f"{budget.gm_high:g}")
         if figures.largest_step > budget.step_max:
             problems.append(f"{where}: the largest trim step is {figures.largest_step:.2%}, above "
                             f"{budget.step_max:.0%}")
@@ -545,4 +665,14 @@ def verify(result, budget=Budget()):
                             f"{budget.core_vds_min_v * 1e3:.0f} mV")
         if figures.least_step <= 0:
             problems.append(f"{where}: gm does not rise at every code (least step {figures.least_step:.2%})")
+    spare, top = budget.spare_codes, CODES - 1 - budget.spare_codes
+    for corner, (low, high) in result.coverage.items():
+        where = f"{corner}, {NOMINAL[1]:g} C"
+        if low < spare:
+            problems.append(f"{where}: a part {budget.spread_sigmas:g} sigma fast needs code {low:.1f}, below "
+                            f"{spare}")
+        if high > top:
+            problems.append(f"{where}: a part {budget.spread_sigmas:g} sigma slow needs code {high:.1f}, above {top}")
+    if not result.coverage:
+        problems.append("the trim's coverage of the corners was not predicted")
     return problems

@@ -125,6 +125,10 @@ def _bias_lines(bias):
         lines.append(f"| {corner}, {temperature:g} C | {item.core_current_ua:.3g} | {item.gm_r:.3f} | {item.gm1_us:.4g} "
                      f"| {item.gm2_us:.4g} | {bias.drift[corner, temperature]:.4f} | {item.least_code_ratio:.3f} "
                      f"| {item.greatest_code_ratio:.3f} | {item.largest_step:.2%} | {item.supply_current_ua:.3g} |")
+    lines += ["", f"Threshold mismatch spreads f0 before the trim by {bias.sigma:.2%} sigma at tt, 27 C. At 27 C a part "
+              "3 sigma fast and one 3 sigma slow need these codes.", "",
+              "| corner | fast part | slow part |", "|---|---|---|"]
+    lines += [f"| {corner} | {low:.1f} | {high:.1f} |" for corner, (low, high) in bias.coverage.items()]
     return lines
 
 

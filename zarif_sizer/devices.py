@@ -18,6 +18,9 @@ IV_QUANTITIES = ("id", "gm", "gds")
 SATURATION_QUANTITIES = ("cgg", "cdrain", "cdg", "noise_10hz", "noise_1khz", "noise_100mhz")
 NOISE_HZ = (10.0, 1e3, 1e8)
 SHARED = ("corners", "temperatures_c", "lengths_um", "vgs_v", "vds_v", "saturation_vds_v", "noise_hz")
+# sigma of the threshold of a device of 1 um2, sw_mm_vth0 of the kit's models_global; the kit's mismatch is this
+# threshold shift over sqrt(W L) and nothing else
+THRESHOLD_MISMATCH_V_UM = {"nfet_01v8_lvt": 5.456e-3, "pfet_01v8_lvt": 1.089e-2}
 BOLTZMANN = 1.380649e-23
 ZERO_CELSIUS = 273.15
 

@@ -335,7 +335,7 @@ def _mos(lines, label, name, part, nets, x, y, flip):
     for pin, dx, dy in MOS_PINS[part.model[0]]:
         dx *= side
         label += 1
-        lines.append(f"C {{lab_pin.sym}} {x + dx} {y + dy} 0 {1 if dx * side > 0 else 0} "
+        lines.append(f"C {{lab_pin.sym}} {x + dx} {y + dy} 0 {1 if dx > 0 else 0} "
                      f"{{name=l{label} lab={nets[pin]}}}")
     return label
 
@@ -362,15 +362,61 @@ def ota_schematic(parts):
 BIAS_COLUMNS = 8
 
 
+# bias_gm drawing grid, in schematic units
+BIAS_COLUMN = 250
+BIAS_ROW = 220
+RESISTOR_PITCH = 120
+# The kit resistor prints its model and size about 100 units to its right, so a trim switch, whose gate label reads
+# leftwards, stands this far from the string.
+SWITCH_OFFSET = 260
+TITLE_LIFT = 110
+TITLE_INDENT = 80
+
+
+def bias_places(bias):
+    """The (x, y) of every device of bias_gm and the (title, x, y) of each group, placed as a bias is drawn. The pfet
+    mirror forms a row under vdd and the core stands under the copies that feed it. The trim string hangs from s down
+    to vss with each switch beside the segment it shorts. The reference, its output resistors and the VCM divider
+    follow, and the start-up latch stands apart."""
+    mirror, cascode, core = 0, BIAS_ROW, 2 * BIAS_ROW
+    # column 6 stays empty to set the start-up latch apart
+    column = [BIAS_COLUMN * index for index in range(8)]
+    places = {
+        "MP1": (column[0], mirror), "MC1": (column[0], cascode), "MN1": (column[0], core),
+        "MP2": (column[1], mirror), "MC2": (column[1], cascode), "MN2": (column[1], core),
+        "MP3": (column[2], mirror), "MV": (column[2], cascode),
+        "MP4": (column[3], mirror), "MRC": (column[3], cascode), "MR": (column[3], core),
+        "MQ": (column[7], mirror), "MIP": (column[7] + BIAS_COLUMN, mirror),
+        "MCZ": (column[7] + 2 * BIAS_COLUMN, mirror), "MH": (column[7], cascode),
+        "MIN": (column[7] + BIAS_COLUMN, cascode), "MU": (column[7] + 2 * BIAS_COLUMN, cascode),
+        "MCQ": (column[7], core),
+    }
+    names = [name for name, *_ in bias_resistors(bias)]
+    string = [name for name in names if name.startswith(("RF", "RB"))]
+    top = core + BIAS_ROW + TITLE_LIFT
+    places.update({name: (column[1], top + RESISTOR_PITCH * index) for index, name in enumerate(string)})
+    for bit in range(TRIM_BITS):
+        rows = [places[name][1] for name in string if name.startswith(f"RB{bit}_")]
+        places[f"MS{bit}"] = (column[1] + SWITCH_OFFSET, (min(rows) + max(rows)) // 2)
+    isolation = [name for name in names if name.startswith("RI")]
+    places.update({name: (column[4], cascode + BIAS_ROW * index) for index, name in enumerate(isolation)})
+    divider = [name for name in names if name.startswith("RD")]
+    places.update({name: (column[5], cascode + RESISTOR_PITCH * index) for index, name in enumerate(divider)})
+    titles = [("pfet mirror", column[0], mirror), ("core", column[0], cascode), ("trim string", column[1], top),
+              ("reference", column[3], cascode), ("vcm divider", column[5], cascode), ("start-up", column[7], mirror)]
+    return places, [(title, x - TITLE_INDENT, y - TITLE_LIFT) for title, x, y in titles]
+
+
 def bias_schematic(bias):
     lines = _header(BIAS_PINS)
+    places, titles = bias_places(bias)
+    lines += [f"T {{{title}}} {x} {y} 0 0 0.4 0.4 {{}}" for title, x, y in titles]
     label = 0
-    for index, (name, part, drain, gate, source, bulk) in enumerate(bias_transistors(bias)):
-        x, y = 200 * (index % BIAS_COLUMNS), 200 * (index // BIAS_COLUMNS)
+    for name, part, drain, gate, source, bulk in bias_transistors(bias):
+        x, y = places[name]
         label = _mos(lines, label, name, part, {"D": drain, "G": gate, "S": source, "B": bulk}, x, y, 0)
-    top = 200 * (-(-len(bias_transistors(bias)) // BIAS_COLUMNS)) + 100
-    for index, (name, resistor, plus, minus, body) in enumerate(bias_resistors(bias)):
-        x, y = 150 * (index % BIAS_COLUMNS), top + 150 * (index // BIAS_COLUMNS)
+    for name, resistor, plus, minus, body in bias_resistors(bias):
+        x, y = places[name]
         label = _resistor_symbol(lines, label, name, resistor, {"P": plus, "M": minus, "B": body}, x, y)
     return "\n".join(lines) + "\n"
 
@@ -575,7 +621,18 @@ def predicted_text(design, specification, corners, temperatures, bias=None, bias
                   "# gm of OTA1 between neighbouring codes, and the code ratios are gm at codes 0 and 63",
                   "# over gm at the nominal code. The supply counts the core, its level and reference feeds.",
                   f"[{BIAS_CELL}]", f"ratio = {bias.ratio}", f"exponent = {_toml_number(bias.exponent)}",
-                  f"nominal_code = {bias.sizes.nominal_code}", ""]
+                  f"nominal_code = {bias.sizes.nominal_code}", "",
+                  "# Spread of f0 before the trim at tt, 27 C and the nominal code: each device's threshold sigma for its",
+                  "# gate area, the sensitivity of ln f0 to its threshold, and their product, relative.",
+                  f"[{BIAS_CELL}.mismatch]", f"f0_sigma = {_toml_number(bias.sigma, 4)}"]
+        for share in bias.shares:
+            lines.append(f"{share.cell}_{share.device} = {{threshold_sigma_mv = "
+                         f"{_toml_number(share.threshold_sigma_v * 1e3, 4)}, sensitivity_per_v = "
+                         f"{_toml_number(share.sensitivity_per_v, 4)}, f0_sigma = {_toml_number(share.sigma, 3)}}}")
+        lines += ["", "# Codes that the trim needs at 27 C for a part whose f0 lies 3 sigma high and 3 sigma low, by corner.",
+                  f"[{BIAS_CELL}.coverage]"]
+        lines += [f"{corner} = {row(codes, 4)}" for corner, codes in bias.coverage.items()]
+        lines.append("")
         for corner in bias_corners:
             lines.append(f"[{BIAS_CELL}.{corner}]")
             for name, digits in BIAS_FIGURES:

@@ -27,8 +27,6 @@ MIRROR_WIRING_F = 9.6e-15
 # the screen reads the mirror's output conductance here, for an output near 0.8 V
 SCREEN_VDS_V = 0.4
 BISECTIONS = 26
-# threshold mismatch of one nfet_01v8_lvt of 1 um2, sw_mm_vth0 of the kit's models_global
-NFET_VTH_MISMATCH_V_UM = 5.456e-3
 
 
 @dataclass(frozen=True)
@@ -152,10 +150,12 @@ class Operating:
     pair_gm_over_id: np.ndarray
 
 
-def operate(tables, parts, finger_current, corner, temperature, vcm, vdd, reference_vds=None):
+def operate(tables, parts, finger_current, corner, temperature, vcm, vdd, reference_vds=None, offsets=None):
     """Solve one OTA at each input common mode in `vcm`, with its output held there and its tail
     mirrored from one tail finger that carries `finger_current`: a diode, or with `reference_vds` a
-    reference held at that drain voltage."""
+    reference held at that drain voltage. `offsets` gives a threshold shift in volts to M3, M4 or M5, for the
+    sensitivity to mismatch."""
+    shift = {"M3": 0.0, "M4": 0.0, "M5": 0.0, **(offsets or {})}
     nfet, pfet = tables[NFET], tables[PFET]
     pair, mirror, tail = parts["pair"], parts["mirror"], parts["tail"]
     vcm = np.atleast_1d(np.asarray(vcm, dtype=float))
@@ -172,14 +172,15 @@ def operate(tables, parts, finger_current, corner, temperature, vcm, vdd, refere
     diode = Diode(pfet, corner, temperature, mirror.l_um)
 
     def branches(source):
-        tail_current, tail_valid = _device_current(nfet, corner, temperature, tail.l_um, bias, source, 0.0)
+        tail_current, tail_valid = _device_current(nfet, corner, temperature, tail.l_um, bias - shift["M5"], source,
+                                                   0.0)
         tail_current = tail.fingers * tail_current
         output_side, output_valid = _device_current(nfet, corner, temperature, pair.l_um, vcm - source, vcm - source,
                                                     source)
         output_side = pair.fingers * output_side
         needed = tail_current - output_side
         gate, diode_valid = diode.voltage(needed / mirror.fingers)
-        node = vdd - gate
+        node = vdd - gate - shift["M3"]
         carried, carried_valid = _device_current(nfet, corner, temperature, pair.l_um, vcm - source, node - source,
                                                  source)
         carried = pair.fingers * carried
@@ -209,9 +210,9 @@ def operate(tables, parts, finger_current, corner, temperature, vcm, vdd, refere
 
     first = point(nfet, pair.l_um, vcm - source, node - source, source)
     second = point(nfet, pair.l_um, vcm - source, vcm - source, source)
-    tail_point = point(nfet, tail.l_um, np.full(vcm.shape, bias), source, 0.0)
-    diode_point = point(pfet, mirror.l_um, vdd - node, vdd - node, 0.0)
-    output_point = point(pfet, mirror.l_um, vdd - node, vdd - vcm, 0.0)
+    tail_point = point(nfet, tail.l_um, np.full(vcm.shape, bias - shift["M5"]), source, 0.0)
+    diode_point = point(pfet, mirror.l_um, vdd - node - shift["M3"], vdd - node, 0.0)
+    output_point = point(pfet, mirror.l_um, vdd - node - shift["M4"], vdd - vcm, 0.0)
     ga, gdsa = pair.fingers * first.gm, pair.fingers * first.gds
     gb, gdsb = pair.fingers * second.gm, pair.fingers * second.gds
     gdst = tail.fingers * tail_point.gds
@@ -485,7 +486,7 @@ def tail_ratio_sigma(tables, tail, finger_current, ratio):
     gate = nfet.gate_voltage(*NOMINAL, tail.l_um, finger_current, nfet.saturation_vds)
     point = nfet.point(*NOMINAL, tail.l_um, gate, nfet.saturation_vds)
     area = tail.w_um * tail.l_um * tail.fingers
-    return float(point.gm / point.id) * NFET_VTH_MISMATCH_V_UM * math.sqrt(1 / area + 1 / (ratio * area))
+    return float(point.gm / point.id) * devices.THRESHOLD_MISMATCH_V_UM[NFET] * math.sqrt(1 / area + 1 / (ratio * area))
 
 
 def _tail(tables, parts, gm_target, vdd, budget):

@@ -8,7 +8,7 @@ On a fresh machine these two commands do all set-up.
 
 | command | what it does |
 |---|---|
-| `make` | makes the virtual environment `.venv`, installs the package and runs the main job on the default specification `specs/gmc_lpf.toml`: it sizes the section, both transconductors, the bias core and the two capacitor arrays from the device tables, predicts the block's figures after the factory trim, and writes the sizes, the predicted figures and the report `gmc_lpf.md` into `build/sized/` (about 100 s) |
+| `make` | makes the virtual environment `.venv`, installs the package and runs the main job on the default specification `specs/gmc_lpf.toml`: it sizes the section, both transconductors, the bias core and the two capacitor arrays from the device tables, predicts the block's figures after the factory trim, and writes the sizes, the predicted figures and the report `gmc_lpf.md` into `build/sized/` (about 160 s) |
 | `make test` | makes the environment and the schematic netlists, then runs the tests with pytest |
 
 Further targets build the views and judge them.
@@ -33,7 +33,7 @@ The flow needs ngspice, xschem, Magic, KLayout's Python module and the sky130A p
 
 | folder | contents |
 |---|---|
-| `zarif_sizer/` | the package: prototypes, synthesis, nodal analysis, the amplitude bound, the specification reader, the device tables and their generator, the transconductor sizing, the bias core sizing and its trim arithmetic, the block's prediction with the capacitor pre-distortion, the schematic writer and the command line |
+| `zarif_sizer/` | the package: prototypes, synthesis, nodal analysis, the amplitude bound, the specification reader, the device tables and their generator, the transconductor sizing, the bias core sizing with the spread of f0 from mismatch and the trim arithmetic, the block's prediction with the capacitor pre-distortion, the schematic writer and the command line |
 | `specs/` | filter specifications |
 | `design/` | the committed sizes and predicted figures, both written by the main job |
 | `schematics/` | xschem schematics and symbols of `ota_gm1`, `ota_gm2`, `bias_gm` and the block `gmc_lpf`, generated from the sizes |

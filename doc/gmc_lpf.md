@@ -2,7 +2,7 @@
 
 `gmc_lpf` is the second-order gm-C Butterworth lowpass of the first release, with f-3dB at 1 MHz on a 1.2 V supply. It is section (b) of Table 8.1 of Analog Signal Processing, section 8.3, with a0 = b0. OTA1 (`ota_gm1`) compares the input with the output and charges C1 on the node `v1`. OTA2 (`ota_gm2`) compares `v1` with the output and charges C2 on `out`. Both capacitors are grounded arrays of cap_mim_m3_1 units. The constant-gm bias `bias_gm` sets both tail currents, and its six-bit resistor trim sets the natural frequency. The block holds no ideal element.
 
-The measured figures in this document come from the sign-off run on the final views, made on 25 December 2026 (`signoff run signoff/gmc_lpf.toml`, described in the section Predicted and measured figures).
+The measured figures in this document come from the sign-off run on the final views, made on 25 December 2026 and ended at 09:55 UTC (`signoff run signoff/gmc_lpf.toml`, described in the section Predicted and measured figures).
 
 ## Ports
 
@@ -47,6 +47,8 @@ Both drive `vin` at VCM from an ideal source with 1 pF on `out`. The locked rows
 | `f3db_mismatch_temperature` | `ac.f3db_hz` | 850 kHz to 1.15 MHz | 30 samples at -40 and 85 C, each trimmed at 27 C |
 | `passband_gain_mismatch_temperature` | `ac.passband_gain_db` | -0.5 to 0.5 dB | the same samples |
 | `trim_code` | `ac.trim_code` | 1 to 62 | every corner and temperature |
+| `f3db_mismatch_passive` | `ac.f3db_hz` | 850 kHz to 1.15 MHz | 30 samples at ss_rclow and at ff_rchigh, each at -40, 27 and 85 C and trimmed at 27 C |
+| `trim_code_mismatch_passive` | `ac.trim_code` | 2 to 61 | the same samples |
 | `supply_current_budget` | `op.supply_current_ua` | 40 uA, printed only | every corner and temperature |
 | `area_budget` | `gmc_lpf.area_um2` | 30000 um², printed only | |
 
@@ -66,26 +68,32 @@ The floorplan takes the array column count that gives the least area. The block 
 
 ## Predicted and measured figures
 
-The run ran every bench on the extracted block, with the wiring capacitance extracted and no wire resistance. It ended SIGNOFF OPEN, with lock, rebuilt, drc, lvs, pex and faults passing and every row of the block met but the noise and HD3 rows, which have no bench yet. `gmc_lpf` passed drc, lvs (81 devices and 10 ports) and pex with 1553 fF of wiring.
+The run ran every bench on the extracted block, with the wiring capacitance extracted and no wire resistance. It ended SIGNOFF OPEN, with lock, rebuilt, drc, lvs, pex and faults passing and every row of the block met but the noise and HD3 rows, which have no bench yet. `gmc_lpf` passed drc, lvs (83 devices and 10 ports) and pex with 1560 fF of wiring.
 
 The prediction is that of `design/gmc_lpf.predicted.toml`, made by the same sizes. Each cell shows the figure predicted and then the figure measured after extraction, at -40, 27 and 85 C.
 
 | corner | trim code | f-3dB at -40 C (kHz) | f-3dB at 27 C (kHz) | f-3dB at 85 C (kHz) | supply at 85 C (uA) |
 |---|---|---|---|---|---|
-| tt | 39, 38 | 990.5, 992.4 | 1000.1, 998.7 | 991.3, 989.8 | 20.77, 20.79 |
-| ss | 40, 39 | 981.0, 993.2 | 995.2, 1001.4 | 987.6, 991.7 | 20.87, 21.04 |
-| ff | 38, 38 | 998.1, 1002.4 | 1005.0, 1008.1 | 997.2, 1002.9 | 20.68, 20.83 |
-| ss_rclow | 17, 15 | 1002.4, 999.2 | 1010.8, 1009.8 | 1002.8, 1001.3 | 18.90, 18.69 |
-| ff_rchigh | 54, 54 | 981.9, 989.9 | 991.0, 993.2 | 986.2, 986.6 | 22.78, 23.15 |
+| tt | 39, 39 | 990.7, 1004.6 | 1000.2, 1010.1 | 991.2, 1000.8 | 20.77, 21.04 |
+| ss | 40, 39 | 983.9, 993.4 | 997.9, 1001.4 | 990.1, 991.5 | 20.92, 21.04 |
+| ff | 38, 38 | 995.7, 1000.2 | 1002.3, 1005.8 | 994.4, 1000.6 | 20.62, 20.78 |
+| ss_rclow | 21, 20 | 1001.7, 1009.0 | 1009.7, 1020.1 | 1001.6, 1011.7 | 18.87, 18.90 |
+| ff_rchigh | 51, 51 | 977.8, 985.7 | 986.7, 988.8 | 981.7, 982.1 | 22.68, 23.04 |
 
-Over the corners f-3dB after the trim lies from 986.6 to 1009.8 kHz, against 850 kHz to 1.15 MHz, and the prediction lies within -1.2 to +0.3 % of it. The passband gain lies from -0.218 to -0.203 dB (predicted -0.219 to -0.194 dB), and the supply current from 14.50 to 23.15 uA, against 100 uA and the design's budget of 40 uA. The trim codes run from 15 at ss_rclow to 54 at ff_rchigh, and the prediction misses them by 2 codes at most.
+Over the corners f-3dB after the trim lies from 982.1 to 1020.1 kHz, against 850 kHz to 1.15 MHz, and the prediction lies within -1.4 to 0.0 % of it. One code moves gm by 0.8 to 2.7 % over the range (Constant-gm bias, section Trim), so the trim leaves up to half a step in f0. The passband gain lies from -0.218 to -0.203 dB (predicted -0.219 to -0.194 dB), and the supply current from 14.66 to 23.04 uA, against 100 uA and the design's budget of 40 uA. The trim codes run from 20 at ss_rclow to 51 at ff_rchigh, and the prediction misses them by 1 code at most.
 
 | samples | f-3dB (kHz) | sigma of f-3dB | gain at 10 kHz (dB) | supply (uA) |
 |---|---|---|---|---|
-| 30 at tt, 27 C | 970.4 to 1039.6 | 1.8 % | -0.212 to -0.199 | 18.20 to 19.20 |
-| the same at -40 C | 946.7 to 1036.1 | 2.7 % | -0.220 to -0.204, both temperatures | |
-| the same at 85 C | 963.7 to 1029.9 | 1.5 % | | |
+| 30 at tt, 27 C | 956.3 to 1046.1 | 1.7 % | -0.211 to -0.198 | 17.94 to 19.27 |
+| the same at -40 C | 941.6 to 1058.4 | 2.7 % | -0.219 to -0.203, both temperatures | |
+| the same at 85 C | 952.2 to 1028.5 | 1.5 % | | |
+| 30 at ss_rclow, 27 C | 957.3 to 1060.4 | 1.8 % | | |
+| the same at -40 C | 937.3 to 1069.6 | 2.9 % | | |
+| the same at 85 C | 954.3 to 1040.6 | 1.6 % | | |
+| 30 at ff_rchigh, 27 C | 949.5 to 1024.7 | 1.5 % | | |
+| the same at -40 C | 937.8 to 1040.0 | 2.4 % | | |
+| the same at 85 C | 947.8 to 1009.5 | 1.4 % | | |
 
-The samples trim to codes 35 to 46. After the trim their -90 degree points at 27 C (`trim_f90_hz` in each run's log) lie from 994.3 to 1006.1 kHz, a σ of 0.36 %, so the spread of f-3dB is mostly a Q error, which a trim of ω0 cannot take out. Q rests on the ratio of the tail currents and of the capacitors (Constant-gm bias, section Tail ratio). It is wider than the σ of 1 % that the plan's f-3dB budget allowed, and the worst sample lies 11 % above the lower limit.
+The samples trim to codes 31 to 48 at tt, 10 to 32 at ss_rclow and 46 to 58 at ff_rchigh, at least five codes inside each end of the range. The spread of f0 before the trim that these codes show, and the tool's prediction of it, are in Constant-gm bias, section Spread of f0 before the trim. After the trim the -90 degree points of the samples at tt and 27 C (`trim_f90_hz` in each run's log) lie from 990.9 to 1008.8 kHz, a σ of 0.46 %, so the spread of f-3dB is mostly a Q error, which a trim of ω0 cannot take out. Q rests on the ratio of the tail currents and of the capacitors (Constant-gm bias, section Tail ratio). It is wider than the σ of 1 % that the plan's f-3dB budget allowed, and the worst sample lies 10 % above the lower limit.
 
-In the fault run of the same sign-off, the patched block reached f-3dB of 1391 to 1416 kHz at all 15 points, and the `gm_width_swap_sizes` entry saw the test of the committed sizes fail.
+In the fault run of the same sign-off, the patched block reached f-3dB of 1387 to 1416 kHz at all 15 points, and the `gm_width_swap_sizes` entry saw the test of the committed sizes fail.

@@ -51,25 +51,25 @@ Gates are joined on met1 above each device, sources on a met1 bar below it, and 
 
 ## Predicted and measured figures
 
-`zarif-sizer size` writes the predicted figures of both cells at every corner and temperature into `design/gmc_lpf.predicted.toml`, the cells at the finger current of the sizes and gm through the bias in the table of `bias_gm`. The sign-off run on the final views, made on 25 December 2026 (`signoff run signoff/gmc_lpf.toml`, SIGNOFF OPEN with lock, rebuilt, drc, lvs, pex and faults passing and the filter block's rows open), ran `benches/ota.sp` and `benches/window.sp` on the extracted cells, with the wiring capacitance extracted and no wire resistance, at the five corners and three temperatures. The ota bench took its tails from `bias_gm` at the nominal code, and the window bench from its ideal finger.
+`zarif-sizer size` writes the predicted figures of both cells at every corner and temperature into `design/gmc_lpf.predicted.toml`, the cells at the finger current of the sizes and gm through the bias in the table of `bias_gm`. The sign-off run on the final views, made on 25 December 2026 and ended at 09:55 UTC (`signoff run signoff/gmc_lpf.toml`, SIGNOFF OPEN with lock, rebuilt, drc, lvs, pex and faults passing and the filter block's rows open), ran `benches/ota.sp` and `benches/window.sp` on the extracted cells, with the wiring capacitance extracted and no wire resistance, at the five corners and three temperatures. The ota bench took its tails from `bias_gm` at the nominal code, and the window bench from its ideal finger.
 
 The table gives OTA1 at the process corners. Each cell shows the figure predicted and then the figure measured. The predicted gm is that of OTA1 through the bias, and the gain, noise and window are those of the cell at the finger current of the sizes.
 
 | corner | gm (uS) | DC gain (dB) | noise at 1 kHz (nV/√Hz) | noise at 1 MHz (nV/√Hz) | window (V) |
 |---|---|---|---|---|---|
-| tt, -40 C | 44.04, 44.16 | 33.02, 32.85 | 96.1, 100.4 | 27.5, 29.9 | 0.577 to 1.015, 0.576 to 1.028 |
+| tt, -40 C | 44.05, 44.18 | 33.02, 32.85 | 96.1, 100.4 | 27.5, 29.9 | 0.577 to 1.015, 0.576 to 1.028 |
 | tt, 27 C | 44.43, 44.37 | 32.81, 32.88 | 103.7, 105.4 | 34.5, 35.6 | 0.545 to 1.013, 0.541 to 1.027 |
 | tt, 85 C | 44.06, 43.95 | 32.29, 32.47 | 113.2, 111.7 | 41.0, 40.5 | 0.524 to 1.005, 0.513 to 1.013 |
-| ss, -40 C | 43.09, 43.66 | 33.11, 32.85 | 99.1, 103.8 | 27.6, 30.2 | 0.594 to 0.967, 0.594 to 0.979 |
+| ss, -40 C | 43.09, 43.67 | 33.11, 32.85 | 99.1, 103.8 | 27.6, 30.2 | 0.594 to 0.967, 0.594 to 0.979 |
 | ss, 27 C | 43.66, 44.00 | 32.93, 32.93 | 106.6, 108.7 | 34.6, 35.8 | 0.564 to 0.999, 0.560 to 1.015 |
-| ss, 85 C | 43.35, 43.57 | 32.45, 32.58 | 115.9, 115.2 | 41.1, 40.6 | 0.542 to 1.005, 0.532 to 1.014 |
-| ff, -40 C | 44.92, 44.60 | 32.93, 32.85 | 93.0, 96.8 | 27.5, 29.7 | 0.559 to 1.034, 0.557 to 1.042 |
-| ff, 27 C | 45.19, 44.76 | 32.69, 32.81 | 101.0, 101.9 | 34.5, 35.5 | 0.525 to 1.015, 0.522 to 1.025 |
+| ss, 85 C | 43.34, 43.57 | 32.45, 32.58 | 115.9, 115.2 | 41.1, 40.6 | 0.542 to 1.005, 0.532 to 1.014 |
+| ff, -40 C | 44.94, 44.62 | 32.93, 32.85 | 93.0, 96.8 | 27.5, 29.7 | 0.559 to 1.034, 0.557 to 1.042 |
+| ff, 27 C | 45.20, 44.77 | 32.69, 32.81 | 101.0, 101.9 | 34.5, 35.5 | 0.525 to 1.015, 0.522 to 1.025 |
 | ff, 85 C | 44.87, 44.50 | 32.08, 32.33 | 110.5, 107.9 | 41.0, 40.3 | 0.504 to 1.003, 0.494 to 1.008 |
 
 Measured gm lies within -1.0 to +1.3 % of the prediction and the DC gain within 0.26 dB, well inside 10 % and 3 dB, and the window ends within 16 mV. The window rows of sign-off, VCM ± 130 mV inside the window at every corner and temperature, hold with 56 mV to spare at the narrowest, ss and -40 C. The noise at 1 kHz lies within 5 % of the prediction. At 1 MHz it lies within 4 % at 27 and 85 C, but at -40 C the bench reads 8 to 9 % more. The prediction counts the noise of the pair and the mirror with an ideal tail bias, and the remainder is not separated into its sources here.
 
-OTA2 gave twice the gm of OTA1 at every point, the same gain and window, and noise lower by the square root of 2 within 2 %. At the passive crossings the cells are the same as at their process corners, but the bias follows the string. gm of OTA1 measured 50.64 to 51.20 uS at ss_rclow against 50.38 to 50.76 uS predicted, and 39.38 to 39.60 uS at ff_rchigh against 39.61 to 39.95 uS. The stretch row `ota_gm1`, 37.7 to 51.1 uS, missed at ss_rclow and 27 C for that reason. The factory trim of the filter brings gm back (Constant-gm bias, section Trim), and every bench of the block trims it (Lowpass block gmc_lpf, section Factory trim). The gain of both cells lies within 32.32 to 33.01 dB at all 15 points, and the stretch rows of gain and of the gm ratio were met.
+OTA2 gave twice the gm of OTA1 at every point, the same gain and window, and noise lower by the square root of 2 within 2 %. At the passive crossings the cells are the same as at their process corners, but the bias follows the string. gm of OTA1 measured 50.61 to 51.19 uS at ss_rclow against 50.35 to 50.74 uS predicted, and 39.41 to 39.62 uS at ff_rchigh against 39.63 to 39.96 uS. The stretch row `ota_gm1`, 37.7 to 51.1 uS, missed at ss_rclow and 27 C for that reason. The factory trim of the filter brings gm back (Constant-gm bias, section Trim), and every bench of the block trims it (Lowpass block gmc_lpf, section Factory trim). The gain of both cells lies within 32.32 to 33.01 dB at all 15 points, and the stretch rows of gain and of the gm ratio were met.
 
 The prediction puts the mirror pole at 44.5 to 58.6 MHz. The bench reads no pole, because the mirror node is not a port. It reads the excess phase of gm at 1 MHz instead, which counts in the Q of the filter. The tool predicts that phase from the mirror doublet and from the transit time of the input pair, cdg/gm from the tables, 1.0 to 1.1 ns at L = 1.5 um. In weak inversion the pair's drain charge follows its gate late, and at f0 this delays the output current about as much as the doublet does. The prediction is -0.86 to -1.04 degrees at the process corners, growing with temperature. After extraction the bench gives -1.16 to -1.20 degrees for OTA1 and -1.06 to -1.10 degrees for OTA2, nearly the same at every temperature. That is 14 to 39 % more lag than predicted for OTA1 and 4 to 27 % more for OTA2, the most at -40 C. The remainder is not separated into its sources here. `tests/test_ota_bench.py` holds the bench's excess phase on the schematic cells to the doublet and the transit time from an operating point within 20 %.
 
