@@ -133,9 +133,9 @@ Threshold mismatch moves gm of both OTAs before the trim, and the trim must take
 
 The core's pfet mirror and the core devices set most of the spread. MP2 counts twice, since its gate voltage sets both the copy into MN1 and the copy into the reference. The input pairs are left out, because a threshold step there only shares the tail current unequally and moves the summed gm in the second order, and so are the cascodes, MV and MP3, which set drain voltages alone.
 
-`tests/test_bias.py` holds the sensitivities of MP2 and MN1 within 10 % of an ngspice run of the schematic netlists in which the device's gate is moved 1 mV either way by a voltage source. Such runs gave 15.93 and 16.75 per volt. The same sign-off run measured the spread on its 30 mismatch samples at tt. The bias bench read gm of OTA1 and OTA2 at the nominal code, with a sigma of ln sqrt(gm1 gm2) of 5.88 % against the 6.08 % predicted, 6.52 % for gm1 against 6.55 % and 5.64 % for gm2 against 6.18 %. The block's own samples, taken back through the code arithmetic from the code that each trim chose, spread gm by 5.56 % at tt, 5.96 % at ss_rclow and 5.30 % at ff_rchigh. The tool's figure is the larger by 3 to 15 %, so the span is sized on the safe side.
+`tests/test_bias.py` holds the sensitivities of MP2 and MN1 within 10 % of an ngspice run of the schematic netlists in which the device's gate is moved 1 mV either way by a voltage source. Such runs on the committed netlists gave 15.92 and 16.76 per volt. The same sign-off run measured the spread on its 30 mismatch samples at tt. The bias bench read gm of OTA1 and OTA2 at the nominal code, with a sigma of ln sqrt(gm1 gm2) of 5.88 % against the 6.08 % predicted, 6.52 % for gm1 against 6.55 % and 5.64 % for gm2 against 6.18 %. The block's own samples, taken back through the code arithmetic from the code that each trim chose, spread gm by 5.56 % at tt, 5.96 % at ss_rclow and 5.30 % at ff_rchigh. The tool's figure is the larger by 2 to 15 %, so the span is sized on the safe side.
 
-A span that covers this spread is cheaper than a spread small enough for the span of the plan. Bringing the sigma of f0 to 3 % would take about four times the gate area in the pfet mirror, its three copies and the core devices, and the mirror of each OTA would still leave about 1.9 %. The trim string grows instead, by 34 um of res_high_po.
+A span that covers this spread is cheaper than a spread small enough for the span of the plan. The devices of the two OTAs leave 1.89 % by themselves, so bringing the sigma of f0 to 3 % would take about six times the gate area in the pfet mirror, the feed of the reference, the reference and the core devices. The trim string grows instead, by 34 um of res_high_po.
 
 ## Trim
 
@@ -185,7 +185,7 @@ The passive corner moves the capacitors as well as the string, so the trim must 
 
 The planted fault `startup_pull_off` ties the gate of MU to vss, so the pull device never conducts. Sign-off builds the patched copy and runs the start-up rows on it. In the same run `startup_fast` caught it with 6.2e-7 at ss_rclow and -40 C, and 8 of the 15 points fell outside the row. At the other seven the core came within the row without the pull device.
 
-Before the trim string was lengthened for the spread of f0, the same row read 0.99896 to 1.00053. The longer string adds capacitance on s, and the core settles more slowly after the fast ramp. The margin of the start-up over the ramp speed and the wiring is thin, as finding R19 of the shared design review reports.
+Before the trim string was lengthened for the spread of f0, the same row read 0.99896 to 1.00053. The string and the switches are the only devices that changed, and the change of the start-up is not separated into its sources here. The margin of the start-up over the ramp speed and the wiring is thin, as finding R19 of the shared design review reports.
 
 ## Tracking over temperature
 
