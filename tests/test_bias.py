@@ -203,9 +203,9 @@ def test_budget_names_the_corner_that_misses(design, figure, value, message, fai
 SPARE, TOP = BUDGET.spare_codes, bias.CODES - 1 - BUDGET.spare_codes
 # fast part's code, slow part's code, message
 COVERAGE_PAST = [
-    pytest.param((SPARE - MARGIN, 30.0), f"a part 3 sigma fast needs code {SPARE - MARGIN:.1f}, below {SPARE}",
+    pytest.param((SPARE - MARGIN, 30.0), f"a part 3 sigma fast needs code {SPARE - MARGIN:.2f}, below {SPARE}",
                  id="fast-below-spare"),
-    pytest.param((30.0, TOP + MARGIN), f"a part 3 sigma slow needs code {TOP + MARGIN:.1f}, above {TOP}",
+    pytest.param((30.0, TOP + MARGIN), f"a part 3 sigma slow needs code {TOP + MARGIN:.2f}, above {TOP}",
                  id="slow-above-spare"),
 ]
 

@@ -669,10 +669,10 @@ def verify(result, budget=Budget()):
     for corner, (low, high) in result.coverage.items():
         where = f"{corner}, {NOMINAL[1]:g} C"
         if low < spare:
-            problems.append(f"{where}: a part {budget.spread_sigmas:g} sigma fast needs code {low:.1f}, below "
+            problems.append(f"{where}: a part {budget.spread_sigmas:g} sigma fast needs code {low:.2f}, below "
                             f"{spare}")
         if high > top:
-            problems.append(f"{where}: a part {budget.spread_sigmas:g} sigma slow needs code {high:.1f}, above {top}")
+            problems.append(f"{where}: a part {budget.spread_sigmas:g} sigma slow needs code {high:.2f}, above {top}")
     if not result.coverage:
         problems.append("the trim's coverage of the corners was not predicted")
     return problems
