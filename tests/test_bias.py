@@ -245,6 +245,18 @@ def test_coverage_not_predicted_is_a_miss(design):
     assert bias.verify(replace(design, coverage={}), BUDGET) == ["the trim's coverage of the corners was not predicted"]
 
 
+@pytest.mark.parametrize("order", [1, -1], ids=["as-listed", "reversed"])
+def test_span_takes_the_greatest_and_least_string_over_the_corners(monkeypatch, passives, order):
+    """With the string taken as 1/gm and no passive factor, the span runs from the least gm moved down to the
+    greatest moved up, whichever order the corners come in."""
+    monkeypatch.setattr(bias, "_resistance_for", lambda tables, parts, cells, gm, *rest: 1 / gm)
+    monkeypatch.setattr(bias, "passive_factor", lambda passives, corner, temperature: 1.0)
+    wanted = dict(list({"ss_rclow": 0.8, "tt": 1.0, "ff_rchigh": 1.25}.items())[::order])
+    highest, lowest = bias._span(None, passives, None, None, wanted, 0.05, 0.78, VDD, 0.77, BUDGET)
+    assert highest == pytest.approx(np.exp(0.15) / 0.8)
+    assert lowest == pytest.approx(np.exp(-0.15) / 1.25)
+
+
 # spread of f0 before the trim
 
 def test_threshold_sigma_follows_the_gate_area(design):
