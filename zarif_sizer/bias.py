@@ -416,7 +416,7 @@ def _divider(vcm, vdd):
 
 def _sizes(parts, passives, resistance, lsb, nominal_code, upper, lower, ron):
     # the closed switches of the nominal code are part of the nominal resistance
-    least = resistance - lsb * (CODES - 1 - nominal_code) - bin(nominal_code).count("1") * ron
+    least = resistance - lsb * (CODES - 1 - nominal_code) - closed_switches(nominal_code) * ron
     fixed, bits = _string(passives, least, lsb)
     return Bias(parts=dict(parts), fixed=fixed, bits=bits,
                 divider=Resistor(DIVIDER_RESISTOR, RESISTOR_WIDTHS_UM[DIVIDER_RESISTOR], DIVIDER_UNIT_UM),
