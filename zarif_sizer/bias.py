@@ -352,14 +352,14 @@ def total_sigma(shares):
     return math.sqrt(sum(share.sigma ** 2 for share in shares))
 
 
-def f0_shares(tables, parts, cells, resistance, process, vcm, vdd, vce, temperature=NOMINAL[1]):
-    """Each mismatched device's share of the relative sigma of f0 before the trim, with the string at `resistance`:
-    the sensitivity of ln sqrt(gm1 gm2) to the device's threshold, by a central difference, times the kit's
-    threshold sigma for its gate area."""
+def f0_shares(tables, parts, cells, resistance, vcm, vdd, vce):
+    """Each mismatched device's share of the relative sigma of f0 before the trim at tt, 27 C, with the string at
+    `resistance`: the sensitivity of ln sqrt(gm1 gm2) to the device's threshold, by a central difference, times the
+    kit's threshold sigma for its gate area."""
     owners = {BIAS_CELL: parts, OTA_CELLS[0]: cells[0], OTA_CELLS[1]: cells[1]}
 
     def log_f0(offsets):
-        gms = _through(tables, parts, cells, [resistance], process, temperature, vcm, vdd, vce, offsets)[3]
+        gms = _through(tables, parts, cells, [resistance], *NOMINAL, vcm, vdd, vce, offsets)[3]
         return 0.5 * (math.log(float(gms[0][0])) + math.log(float(gms[1][0])))
 
     shares = []
@@ -531,17 +531,16 @@ def design(transconductors, vdd, tables=None, passives=None, budget=Budget()):
         if best is None or spread < best[0]:
             best = (spread, ratio, parts, resistance)
     _, ratio, parts, resistance = best
-    shares = f0_shares(tables, parts, cells, resistance, NOMINAL[0], vcm, vdd, vce)
+    shares = f0_shares(tables, parts, cells, resistance, vcm, vdd, vce)
     return _trimmed(tables, passives, cells, parts, ratio, resistance, vcm, vdd, vce, upper, lower, budget, wanted,
                     shares)
 
 
-def capacitor_factor(passives, corner, temperature=NOMINAL[1]):
-    """MIM capacitance of the largest unit in the table at a corner against the nominal corner at 27 C."""
+def capacitor_factor(passives, corner):
+    """MIM capacitance of the largest unit in the table at a corner against the nominal corner, both at 27 C."""
     side = max(passives.capacitor_sides_um)
-    index = _temperature_index(passives, temperature)
-    nominal = passives.capacitor_f["nominal"][side][_temperature_index(passives, NOMINAL[1])]
-    return passives.capacitor_f[CORNERS[corner][1]][side][index] / nominal
+    index = _temperature_index(passives, NOMINAL[1])
+    return passives.capacitor_f[CORNERS[corner][1]][side][index] / passives.capacitor_f["nominal"][side][index]
 
 
 def needs(passives, target):
