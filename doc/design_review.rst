@@ -16,7 +16,7 @@ The plan of ``gmc_lpf`` was reviewed once before any design work. The review wor
      - An input pair pushed to gm/Id near 11 needs 0.66 to 0.71 V of Vgs, so at the bottom of the swing the tail leaves saturation and HD3 falls to about -20 dB.
      - blocks sign-off
      - The pair runs in weak inversion (gm/Id of 20 or more) with a weak-inversion mirror (Vsg at most 0.8 V at ss and -40 C). VCM comes from the common-mode window of the sized OTAs.
-     - The tool sizes the cells from the device tables: pair gm/Id from 21.3 (ff, 85 C) to 27.7 (ff, -40 C), mirror Vsg 0.715 V at ss and -40 C, and VCM = 0.78 V, chosen from the windows. ``tests/test_transconductor.py`` holds the window check with a case just past each end. The ``window`` rows of ``signoff run`` hold VCM ± 130 mV inside the window of both cells after extraction at every corner and temperature. The narrowest window, 0.594 to 0.979 V at ss and -40 C, leaves 56 mV to spare (Transconductor cells, section Predicted and measured figures). Not built yet: the ``hd3`` rows.
+     - The tool sizes the cells from the device tables: pair gm/Id from 21.3 (ff, 85 C) to 27.7 (ff, -40 C), mirror Vsg 0.715 V at ss and -40 C, and VCM = 0.78 V, chosen from the windows. ``tests/test_transconductor.py`` holds the window check with a case just past each end. The ``window`` rows of ``signoff run`` hold VCM ± 130 mV inside the window of both cells after extraction at every corner and temperature. The narrowest window, 0.594 to 0.979 V at ss and -40 C, leaves 56 mV to spare (Transconductor cells, section Predicted and measured figures). The ``hd3`` rows of the sign-off run ended at 13:03 UTC on 25 December 2026 hold HD3 at 200 mVpp and 100 kHz after extraction and the trim at -72.1 dB or less at every corner and temperature, worst at ff and -40 C, where the swing leaves 123 mV to the window below and 162 mV above, and at -76.1 dB or less on 30 mismatch samples. The project's ``out_vpp`` rows hold the swing at 200 mVpp within 2 % in the same runs (Lowpass block gmc_lpf, section Distortion).
    * - R2
      - Trimming the tail currents moves gm only as I to the power 0.6 near moderate inversion, so the 5-bit code saturates before the passive corners are trimmed out.
      - misses a row
@@ -46,7 +46,7 @@ The plan of ``gmc_lpf`` was reviewed once before any design work. The review wor
      - An excess noise factor of 2 understates the thermal noise; the kit's models give n near 5 for this OTA, which with 5 pF would use up the noise budget before flicker.
      - degrades margin
      - The budget uses n of 5 and C of 10 pF, about 58 uVrms before layout against 80 uVrms.
-     - From the device tables the sized OTAs have n of 2.8 to 3.4, and the predicted thermal output noise from 1 kHz to 1 MHz is at most 41.1 uVrms (ff, 85 C), against 49.7 uVrms for the review's n of 5. ``tests/test_transconductor.py`` holds the tool's integral to (0.78 n1 + 0.22 n2) k T / C within 3 %, and ``tests/test_devices.py`` holds the tables' noise of one pair finger to an ngspice noise run. Not built yet: the ``noise`` bench of the filter and the ``noise`` rows.
+     - From the device tables the sized OTAs have n of 2.8 to 3.4, and the predicted thermal output noise from 1 kHz to 1 MHz is at most 41.1 uVrms (ff, 85 C), against 49.7 uVrms for the review's n of 5. ``tests/test_transconductor.py`` holds the tool's integral to (0.78 n1 + 0.22 n2) k T / C within 3 %, and ``tests/test_devices.py`` holds the tables' noise of one pair finger to an ngspice noise run. The ``noise`` rows of the sign-off run ended at 13:03 UTC on 25 December 2026 hold the output noise after extraction and the trim at 30.4 to 45.2 uVrms at every corner and temperature, against 120 uVrms and the design's budget of 60 uVrms, with 8.8 to 10.7 uVrms of flicker, and the prediction lies within 2.4 % of it. ``tests/test_noise_bench.py`` holds the thermal part of the bench at tt and 27 C on the schematic netlists to sqrt((0.78 n1 + 0.22 n2) k T / C) within 15 %, 36.95 against 36.09 uVrms, and refuses the hand figure with C doubled or the square root left out (Lowpass block gmc_lpf, section Noise).
    * - R8
      - 40 dB of DC gain needs a mirror near L = 8 um whose pole falls near 2 MHz, and 1.2 V leaves no room for a cascode.
      - degrades margin

@@ -62,7 +62,8 @@ def write_tables(folder, blob):
     return folder
 
 
-def simulate(deck, folder, library):
+def run_ngspice(deck, folder, library):
+    """Run a deck as run.sp in its own folder with the kit's start-up file, and return the finished process."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     folder.mkdir(parents=True, exist_ok=True)
@@ -72,12 +73,20 @@ def simulate(deck, folder, library):
                           env=dict(os.environ, OMP_NUM_THREADS="1"))
     if done.returncode != 0:
         pytest.fail(f"ngspice failed: {done.stdout[-800:]}{done.stderr[-800:]}")
+    return done
+
+
+def printed(text):
     found = {}
-    for line in done.stdout.splitlines():
+    for line in text.splitlines():
         match = FIGURE.match(line.strip())
         if match:
             found[match.group(1)] = float(match.group(2))
     return found
+
+
+def simulate(deck, folder, library):
+    return printed(run_ngspice(deck, folder, library).stdout)
 
 
 def relative(value, reference):

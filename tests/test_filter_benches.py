@@ -10,7 +10,7 @@ from test_ota_bench import ROOT, check_trim, kit_library
 BENCHES = ROOT / "benches"
 SEARCH = BENCHES / "trim_search.sp"
 INCLUDE = ".include trim_search.sp"
-DECKS = ("ac.sp", "op.sp")
+DECKS = ("ac.sp", "op.sp", "noise.sp", "hd3.sp")
 CODES = 64
 TARGET_HZ = 1e6
 # the stand-in's -90 degree frequency rises by this fraction of its code-0 value with each code
@@ -41,7 +41,7 @@ def test_every_filter_bench_runs_the_shared_search():
         lines = [line.strip() for line in control.group(1).splitlines() if line.strip() and line.strip()[0] != "*"]
         # the search comes before any analysis, so that the deck measures at the trimmed code
         assert lines[:2] == ["set num_threads=1", INCLUDE], f"{path.name} does not start its control with the search"
-        assert "alterparam" not in text.lower(), f"{path.name} changes the code itself"
+        assert not re.search(r"(?im)^\s*alterparam\s+(nominal_)?code\b", text), f"{path.name} changes the code itself"
         # the search reads v(out) / v(vin), so vin has an ac source of its own
         assert re.search(r"(?im)^v\w* vin 0 .*\bac 1\b", text), f"{path.name} has no ac source on vin"
         assert re.search(r"(?im)^c\w* out 0 1p\b", text), f"{path.name} does not load out with 1 pF"
@@ -77,8 +77,8 @@ def run_bench(deck, folder, crossing, temperature=27, temperature_coefficient=0.
     header = f"* {deck} on a stand-in\n.temp {temperature:g}\n.param vdd=1.2\n"
     text = header + stand_in(low_hz, temperature_coefficient) + body
     folder.mkdir(parents=True)
-    for shared in (SEARCH, BENCHES / "trim_bits.sp"):
-        shutil.copy(shared, folder / shared.name)
+    for shared in re.findall(r"(?m)^\.include (\S+)$", (BENCHES / deck).read_text() + SEARCH.read_text()):
+        shutil.copy(BENCHES / shared, folder / shared)
     found = simulate(text, folder, kit_library())
     assert "trim_code" in found, f"{deck} printed no trim_code"
     return found, low_hz
@@ -125,3 +125,13 @@ def test_supply_current_leaves_the_trim_sources_out(tmp_path):
     found, _ = run_bench("op.sp", tmp_path / "run", 66.0)
     assert found["trim_code"] == 63
     assert found["supply_current_ua"] == pytest.approx(1.2 / SUPPLY_OHM * 1e6, rel=1e-6)
+
+
+def test_hd3_bench_sets_200_mvpp_at_the_run_temperature(tmp_path):
+    """On the linear stand-in the harmonics are at the analysis's floor, and the swing is set from the gain at the
+    tone at 85 C, where f0 lies 12 % below its 27 C value."""
+    found, _ = run_bench("hd3.sp", tmp_path / "run", 20.3, temperature=85, temperature_coefficient=-2e-3)
+    assert found["trim_code"] == 20
+    assert found["out_vpp"] == pytest.approx(0.2, rel=1e-3)
+    assert found["hd3_db"] < -80
+    assert found["hd2_db"] < -80

@@ -82,10 +82,10 @@ def figures(text):
     return found
 
 
-def simulate(deck, folder, corner="tt", temperature=27):
+def simulate(deck, folder, corner="tt", temperature=27, netlists=NETLISTS):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
-    for netlist in NETLISTS:
+    for netlist in netlists:
         if not netlist.is_file():
             pytest.fail(f"{netlist.relative_to(ROOT)} is missing; make netlists writes it")
     library = kit_library()
@@ -93,7 +93,7 @@ def simulate(deck, folder, corner="tt", temperature=27):
     run.mkdir()
     body = deck.read_text().split("\n", 1)[1]
     lines = [f"* {deck.name} at {corner}", f".lib {library} {corner}", f".temp {temperature}", ".param vdd=1.2"]
-    lines += [f".include {netlist}" for netlist in NETLISTS]
+    lines += [f".include {netlist}" for netlist in netlists]
     wrapper = run / deck.name
     wrapper.write_text("\n".join(lines) + "\n" + body)
     shutil.copy(library.parent.parent / "ngspice" / "spinit", run / ".spiceinit")

@@ -127,7 +127,7 @@ def swapped(design, core):
 def test_width_swap_doubles_q_and_keeps_f0(designed, core, predicted, specification, tables, passives):
     design, through = swapped(designed, core)
     figures = predict.filter_figures(design, through, predicted.capacitors, F0, specification.load_f, tables,
-                                     passives)
+                                     passives, specification.test_hz, specification.test_peak_v)
     before, after = predicted.figures[NOMINAL], figures[NOMINAL]
     assert before.q == pytest.approx(1 / math.sqrt(2), rel=0.01)
     # about √2 and 1.41 MHz; the pair-only swap of R5 gave Q 0.95 and 1.21 to 1.25 MHz
@@ -253,10 +253,17 @@ def test_missing_ota_figures_fail(designed, core, specification, tables, passive
         predict.predict(replace(designed, figures=figures), core, specification, tables, passives)
 
 
+def test_missing_noise_figures_fail(designed, core, specification, tables, passives):
+    thermal = {where: value for where, value in designed.thermal_noise_uvrms.items() if where != ("ss", 85.0)}
+    with pytest.raises(SpecificationError, match=r"^thermal noise: has no figures at ss, 85\.0"):
+        predict.predict(replace(designed, thermal_noise_uvrms=thermal), core, specification, tables, passives)
+
+
 @pytest.mark.parametrize("name, value, quantity", [
     ("gain_db", math.nan, "DC gain of ota_gm1 at tt, 27 C"),
     ("mirror_pole_mhz", 0.0, "mirror pole of ota_gm1 at tt, 27 C"),
     ("gm_us", -1.0, "gm of ota_gm1 at tt, 27 C"),
+    ("pair_gm_over_id", 0.0, "pair gm/Id of ota_gm1 at tt, 27 C"),
 ])
 def test_garbled_ota_figures_fail(designed, core, specification, tables, passives, name, value, quantity):
     key = ("ota_gm1", *NOMINAL)
@@ -274,3 +281,82 @@ def test_garbled_passive_table_fails(designed, core, specification, tables, pass
 def test_other_section_is_refused(designed, core, specification, tables, passives):
     with pytest.raises(SpecificationError, match=r"^section: the filter prediction models section \(b\), not \(c\)"):
         predict.predict(designed, core, replace(specification, section="c"), tables, passives)
+
+
+# (g) distortion and noise
+
+def closed_form_hd3(gm1, gm2, c1, c2, spans, tone_hz, peak_v):
+    """HD3 of the ideal section in closed form. With D = s² C1 C2 + s C1 gm2 + gm1 gm2, out = gm1 gm2 / D and
+    v1 = out (s C2 + gm2) / gm2 for vin = 1. An error e1 in series with OTA1's input reaches out as -gm1 gm2 / D, and
+    e2 at OTA2's input as -s C1 gm2 / D, both at three times the tone."""
+    def denominator(s):
+        return s ** 2 * c1 * c2 + s * c1 * gm2 + gm1 * gm2
+
+    s = 2j * math.pi * tone_hz
+    out = gm1 * gm2 / denominator(s)
+    v1 = out * (s * c2 + gm2) / gm2
+    scale = peak_v / abs(out)
+    swings = (scale * (1 - out), scale * (v1 - out))
+    errors = [swing ** 3 / (12 * span ** 2) for swing, span in zip(swings, spans)]
+    three = 3 * s
+    harmonic = -(gm1 * gm2 * errors[0] + three * c1 * gm2 * errors[1]) / denominator(three)
+    return 20 * math.log10(abs(harmonic) / peak_v)
+
+
+@pytest.mark.parametrize("spans", [(0.08, 0.06), (0.06, 0.08)])
+@pytest.mark.parametrize("tone_hz", [1e5, 4e5])
+def test_third_harmonic_against_the_closed_form(designed, spans, tone_hz):
+    """Near f0 both OTAs' errors count, so unequal spans in both orders catch a swap of the two."""
+    gm1, gm2 = (cell.gm_us * 1e-6 for cell in designed.cells)
+    network = predict.Network(gm=(gm1, gm2), c_v1=C, c_out=C)
+    found = predict.third_harmonic(network, spans, tone_hz, 0.1)
+    assert found == pytest.approx(closed_form_hd3(gm1, gm2, C, C, spans, tone_hz, 0.1), abs=1e-6)
+    swapped = closed_form_hd3(gm1, gm2, C, C, spans[::-1], tone_hz, 0.1)
+    if tone_hz > 2e5:
+        assert abs(found - swapped) > 0.5
+
+
+def test_third_harmonic_at_a_low_tone_against_a_hand_calculation(designed):
+    """Far below f0, out follows vin and OTA1 sees vd1 = w C1 peak / gm1, whose cubic error e1 = vd1³ / (12 V²)
+    reaches out whole. A factor of 2 in any term moves the result by 6 dB or more."""
+    gm1, gm2 = (cell.gm_us * 1e-6 for cell in designed.cells)
+    tone_hz, peak, span = 1e4, 0.1, 0.08
+    network = predict.Network(gm=(gm1, gm2), c_v1=C, c_out=C)
+    swing = 2 * math.pi * tone_hz * C * peak / gm1
+    hand = 20 * math.log10(swing ** 3 / (12 * span ** 2) / peak)
+    assert predict.third_harmonic(network, (span, span), tone_hz, peak) == pytest.approx(hand, abs=0.2)
+
+
+def test_third_harmonic_rises_with_the_swing(designed):
+    gm1, gm2 = (cell.gm_us * 1e-6 for cell in designed.cells)
+    network = predict.Network(gm=(gm1, gm2), c_v1=C, c_out=C)
+    low, high = (predict.third_harmonic(network, (0.08, 0.08), 1e5, peak) for peak in (0.05, 0.1))
+    assert high - low == pytest.approx(20 * math.log10(4), abs=1e-6)
+
+
+@pytest.mark.parametrize("spans", [(0.0, 0.08), (0.08, -0.08)])
+def test_third_harmonic_refuses_a_span_that_is_not_positive(designed, spans):
+    gm1, gm2 = (cell.gm_us * 1e-6 for cell in designed.cells)
+    with pytest.raises(SpecificationError, match="^pair span: "):
+        predict.third_harmonic(predict.Network(gm=(gm1, gm2), c_v1=C, c_out=C), spans, 1e5, 0.1)
+
+
+def test_predicted_hd3_uses_each_pairs_gm_over_id(predicted, designed):
+    one, two = (designed.figures[cell.name, *NOMINAL] for cell in designed.cells)
+    assert one.pair_gm_over_id == pytest.approx(two.pair_gm_over_id, rel=1e-6)
+    # the pairs sit at gm/Id near 24, a span of about 83 mV
+    assert 2 / one.pair_gm_over_id == pytest.approx(0.083, rel=0.05)
+    assert -75 < predicted.figures[NOMINAL].hd3_db < -60
+
+
+def test_predicted_noise_is_thermal_and_flicker(predicted, designed, passives):
+    for (corner, temperature), item in predicted.figures.items():
+        process = bias.CORNERS[corner][0]
+        thermal = designed.thermal_noise_uvrms[process, temperature]
+        flicker = designed.flicker_noise_uvrms[process, temperature]
+        factor = bias.capacitor_factor(passives, corner)
+        assert item.noise_uvrms == pytest.approx(math.hypot(thermal / math.sqrt(factor), flicker), rel=1e-9)
+    # less capacitance at rclow leaves more k T / C, in both orders of the passive corners
+    low, high = (predicted.figures[corner, NOMINAL[1]].noise_uvrms for corner in ("ss_rclow", "ff_rchigh"))
+    assert low > predicted.figures["ss", NOMINAL[1]].noise_uvrms
+    assert high < predicted.figures["ff", NOMINAL[1]].noise_uvrms

@@ -146,11 +146,13 @@ def _filter_lines(prediction, load_f):
                      f"| {prediction.drawn_f[name] * 1e12:.4f} | {unit.units} | {unit.w_um:g} | {parts['gate'] * 1e15:.0f} "
                      f"| {parts['drain'] * 1e15:.1f} | {parts['wiring'] * 1e15:.0f} |")
     lines += ["", "The trim code puts the -90 degree point of out nearest f0 at 27 C and is held over temperature:", "",
-              "| corner | trim code | f90 (kHz) | Q | f-3dB (kHz) | gain at 10 kHz (dB) | supply (uA) |",
-              "|---|---|---|---|---|---|---|"]
+              "| corner | trim code | f90 (kHz) | Q | f-3dB (kHz) | gain at 10 kHz (dB) | supply (uA) | HD3 (dB) "
+              "| noise (uVrms) |",
+              "|---|---|---|---|---|---|---|---|---|"]
     for (corner, temperature), item in prediction.figures.items():
         lines.append(f"| {corner}, {temperature:g} C | {item.trim_code} | {item.f90_hz / 1e3:.1f} | {item.q:.4f} "
-                     f"| {item.f3db_hz / 1e3:.1f} | {item.passband_gain_db:.3f} | {item.supply_current_ua:.1f} |")
+                     f"| {item.f3db_hz / 1e3:.1f} | {item.passband_gain_db:.3f} | {item.supply_current_ua:.1f} "
+                     f"| {item.hd3_db:.1f} | {item.noise_uvrms:.1f} |")
     return lines
 
 

@@ -659,11 +659,13 @@ def predicted_text(design, specification, corners, temperatures, bias=None, bias
         lines += ["", "# The trim code puts f90, the -90 degree point of out, nearest f0 at 27 C and is held at every",
                   "# temperature. q is the gain at f90 over the DC gain, f-3dB is taken against the DC gain, the",
                   "# passband gain is at 10 kHz, and the supply counts the bias core with its feeds and both tails,",
-                  "# all moved with the trimmed gm (the VCM divider is not counted).", ""]
+                  "# all moved with the trimmed gm (the VCM divider is not counted). hd3_db is the third harmonic",
+                  "# at the test tone and peak on out, from the tanh of each pair in weak inversion, and noise_uvrms",
+                  "# the output noise from 1 kHz to 1 MHz, thermal and flicker.", ""]
         for corner in bias_corners:
             lines.append(f"[filter.{corner}]")
             for name, digits in (("trim_code", 2), ("f90_hz", 6), ("q", 4), ("f3db_hz", 6), ("passband_gain_db", 3),
-                                 ("supply_current_ua", 4)):
+                                 ("supply_current_ua", 4), ("hd3_db", 4), ("noise_uvrms", 4)):
                 values = [getattr(prediction.figures[corner, temperature], name) for temperature in temperatures]
                 lines.append(f"{name} = {row(values, digits)}")
             lines.append("")

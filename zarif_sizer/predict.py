@@ -47,7 +47,7 @@ class Network:
 @dataclass(frozen=True)
 class Ota:
     """One OTA through the bias at a trim code: its network terms, the gate capacitance of one input (one device of
-    the pair), the drain capacitance on its output and its tail current."""
+    the pair), the drain capacitance on its output, its tail current and the span of its pair's tanh, 2 n UT."""
 
     gm: float
     go: float
@@ -56,6 +56,7 @@ class Ota:
     gate_f: float
     drain_f: float
     tail_a: float
+    span_v: float
 
 
 @dataclass(frozen=True)
@@ -66,6 +67,8 @@ class Figures:
     f3db_hz: float
     passband_gain_db: float
     supply_current_ua: float
+    hd3_db: float
+    noise_uvrms: float
 
 
 @dataclass(frozen=True)
@@ -87,8 +90,14 @@ class Prediction:
         return self.figures[NOMINAL].f3db_hz / self.f0_hz - 1
 
 
-def response(network, frequency_hz):
-    """out over vin at each frequency: the nodal equations of v1 and out, currents leaving each node, with vin = 1."""
+SOURCES = ("vin", "ota1", "ota2")
+
+
+def nodes(network, frequency_hz, source="vin"):
+    """v1 and out at each frequency: the nodal equations of both nodes, currents leaving each node, driven by vin = 1
+    or by a unit voltage in series with the input of OTA1 or OTA2, which subtracts from that OTA's input."""
+    if source not in SOURCES:
+        raise ValueError(f"source {source!r} is not one of {', '.join(SOURCES)}")
     s = 2j * math.pi * np.atleast_1d(np.asarray(frequency_hz, dtype=float))
     gm1, gm2 = (gm * (1 + s / (2 * pole)) / (1 + s / pole) * np.exp(-s * delay)
                 for gm, pole, delay in zip(network.gm, network.pole, network.delay))
@@ -99,8 +108,36 @@ def response(network, frequency_hz):
     matrix[:, 0, 1] = gm1 - across
     matrix[:, 1, 0] = -gm2 - across
     matrix[:, 1, 1] = gm2 + go2 + s * network.c_out + across + feed
-    drive = np.stack([gm1, feed], axis=-1)
-    return np.linalg.solve(matrix, drive[..., None])[:, 1, 0]
+    zero = np.zeros_like(s)
+    drive = {"vin": (gm1, feed), "ota1": (-gm1, zero), "ota2": (zero, -gm2)}[source]
+    solved = np.linalg.solve(matrix, np.stack(drive, axis=-1)[..., None])
+    return solved[:, 0, 0], solved[:, 1, 0]
+
+
+def response(network, frequency_hz):
+    """out over vin at each frequency."""
+    return nodes(network, frequency_hz)[1]
+
+
+def third_harmonic(network, spans, tone_hz, peak_v):
+    """HD3 of out in dB at a tone that gives `peak_v` on out, from the cubic term of each pair's tanh.
+
+    A pair of span V = 2 n UT in weak inversion gives gm (vd - vd^3 / (3 V^2)), so its cubic term is an error
+    vd^3 / (3 V^2) in series with its input. For vd = Re(D exp(j w t)) the error at 3 w is D^3 / (12 V^2), and it
+    reaches out through the network at 3 w. The differential swings D come from the linear solution at the tone.
+    """
+    v1, out = (value[0] for value in nodes(network, tone_hz))
+    if abs(out) == 0:
+        raise SpecificationError("HD3", f"out does not respond at {tone_hz:.4g} Hz")
+    scale = peak_v / abs(out)
+    swings = (scale * (1 - out), scale * (v1 - out))
+    harmonic = 0j
+    for source, swing, span in zip(SOURCES[1:], swings, spans):
+        error = swing ** 3 / (12 * require_positive("pair span", span) ** 2)
+        harmonic += nodes(network, 3 * tone_hz, source)[1][0] * error
+    if harmonic == 0:
+        raise SpecificationError("HD3", "the pairs give no third harmonic")
+    return 20 * math.log10(abs(harmonic) / peak_v)
 
 
 def _magnitude(network, frequency_hz):
@@ -183,7 +220,8 @@ def otas(design, bias, tables, corner, temperature, code):
             pole=2 * math.pi * require_positive(f"mirror pole of {where}", alone.mirror_pole_mhz) * 1e6 * ratio,
             delay=require_finite(f"pair delay of {where}", alone.transit_ns) * 1e-9 / ratio,
             gate_f=float(pair.fingers * side.cgg),
-            drain_f=float(pair.fingers * side.cdrain + mirror.fingers * load.cdrain), tail_a=tail))
+            drain_f=float(pair.fingers * side.cdrain + mirror.fingers * load.cdrain), tail_a=tail,
+            span_v=2 / require_positive(f"pair gm/Id of {where}", alone.pair_gm_over_id)))
     return found
 
 
@@ -254,14 +292,26 @@ def array(passives, capacitance, name):
 
 
 def drawn_network(design, bias, capacitors, load, tables, passives, corner, temperature, code):
-    """The network and the supply current of the filter with the drawn arrays at a corner, temperature and code."""
+    """The network, the supply current and the pairs' spans of the filter with the drawn arrays at a corner,
+    temperature and code."""
     one, two = otas(design, bias, tables, corner, temperature, code)
     passive = bias_core.CORNERS[corner][1]
     c1, c2 = (array_capacitance(passives, capacitors[name], passive, temperature) for name in CAPACITORS)
-    return network(one, two, c1, c2, load), supply_current(bias, corner, temperature, code, one, two)
+    return (network(one, two, c1, c2, load), supply_current(bias, corner, temperature, code, one, two),
+            (one.span_v, two.span_v))
 
 
-def filter_figures(design, bias, capacitors, f0_hz, load, tables, passives):
+def output_noise(design, passives, corner, temperature):
+    """Output noise from the OTAs' thermal and flicker integrals of the process corner (V rms). The thermal part is
+    k T / C, so it goes as the root of the capacitance that the passive corner takes away; the flicker part is
+    referred to the inputs and shaped by f0 alone, which the trim restores."""
+    process = bias_core.CORNERS[corner][0]
+    thermal = _figure(design.thermal_noise_uvrms, (process, temperature), "thermal noise") * 1e-6
+    flicker = _figure(design.flicker_noise_uvrms, (process, temperature), "flicker noise") * 1e-6
+    return math.sqrt(thermal ** 2 / bias_core.capacitor_factor(passives, corner) + flicker ** 2)
+
+
+def filter_figures(design, bias, capacitors, f0_hz, load, tables, passives, tone_hz, peak_v):
     """Figures by (corner, temperature): the factory trim picks its code at 27 C, which is then held."""
     def at(corner, temperature, code):
         return drawn_network(design, bias, capacitors, load, tables, passives, corner, temperature, code)
@@ -274,8 +324,10 @@ def filter_figures(design, bias, capacitors, f0_hz, load, tables, passives):
         except SpecificationError as error:
             raise SpecificationError(error.quantity, f"at {corner}: {error.reason}") from None
         for temperature in TEMPERATURES_C:
-            drawn, supply = at(corner, temperature, code)
-            figures[corner, temperature] = Figures(code, *measure(drawn, f0_hz), supply * 1e6)
+            drawn, supply, spans = at(corner, temperature, code)
+            figures[corner, temperature] = Figures(
+                code, *measure(drawn, f0_hz), supply * 1e6, third_harmonic(drawn, spans, tone_hz, peak_v),
+                output_noise(design, passives, corner, temperature) * 1e6)
     return figures
 
 
@@ -324,4 +376,5 @@ def predict(design, bias, specification, tables=None, passives=None):
     return Prediction(f0_hz=f0, capacitors=capacitors, wanted_f=dict(zip(CAPACITORS, wanted)),
                       drawn_f={name: array_capacitance(passives, unit) for name, unit in capacitors.items()},
                       parasitics_f=parasitics(one, two),
-                      figures=filter_figures(design, bias, capacitors, f0, specification.load_f, tables, passives))
+                      figures=filter_figures(design, bias, capacitors, f0, specification.load_f, tables, passives,
+                                             specification.test_hz, specification.test_peak_v))

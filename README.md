@@ -33,12 +33,12 @@ The flow needs ngspice, xschem, Magic, KLayout's Python module and the sky130A p
 
 | folder | contents |
 |---|---|
-| `zarif_sizer/` | the package: prototypes, synthesis, nodal analysis, the amplitude bound, the specification reader, the device tables and their generator, the transconductor sizing, the bias core sizing with the spread of f0 from mismatch and the trim arithmetic, the block's prediction with the capacitor pre-distortion, the schematic writer and the command line |
+| `zarif_sizer/` | the package: prototypes, synthesis, nodal analysis, the amplitude bound, the specification reader, the device tables and their generator, the transconductor sizing, the bias core sizing with the spread of f0 from mismatch and the trim arithmetic, the block's prediction with the capacitor pre-distortion, its noise and HD3, the schematic writer and the command line |
 | `specs/` | filter specifications |
 | `design/` | the committed sizes and predicted figures, both written by the main job |
 | `schematics/` | xschem schematics and symbols of `ota_gm1`, `ota_gm2`, `bias_gm` and the block `gmc_lpf`, generated from the sizes |
 | `layout/` | the device generator script, the row plans of the transconductor cells and of the bias cell, the placement and wiring of the rows, and the floorplan of the block with its capacitor arrays |
-| `benches/` | the ngspice decks that sign-off runs, `ota` and `window` for the transconductors, `bias` and `startup` for the bias, and `ac` and `op` for the block, with the factory trim that every block deck shares |
+| `benches/` | the ngspice decks that sign-off runs, `ota` and `window` for the transconductors, `bias` and `startup` for the bias, and `ac`, `op`, `noise` and `hd3` for the block, with the factory trim that every block deck shares, the harmonic analysis of the `hd3` deck and the script that parts the flicker noise from the thermal |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | the synthesis method, the device tables, the transconductor notes, the constant-gm bias notes, the notes of the lowpass block and the design review table |
 | `tests/` | unit tests, their cases and the planted faults |

@@ -15,7 +15,7 @@
 
 ## Devices
 
-`zarif-sizer size` sizes both cells from the device tables and writes `design/gmc_lpf.sizes.toml`, from which `make` draws the schematics and the layout and the benches take their bias. A test of the committed sizes fails where OTA2 is not OTA1 with twice the fingers. The sizes reader takes such sizes, so that the planted width swap is built and judged (Lowpass block gmc_lpf, section Named fault).
+`zarif-sizer size` sizes both cells from the device tables and writes `design/gmc_lpf.sizes.toml`, from which `make` draws the schematics and the layout and the benches take their bias. A test of the committed sizes fails where OTA2 is not OTA1 with twice the fingers. The sizes reader takes such sizes, so that the planted width swap is built and judged (Lowpass block gmc_lpf, section Named faults).
 
 | device | role | model | finger W (um) | L (um) | fingers in ota_gm1 | fingers in ota_gm2 |
 |---|---|---|---|---|---|---|
