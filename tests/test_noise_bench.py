@@ -15,12 +15,12 @@ from test_ota_bench import NETLISTS, ROOT, figures, require, simulate
 from zarif_sizer import devices
 from zarif_sizer.spec import read_specification
 
-NOISE_PARTS = Path(__file__).resolve().parents[1] / "benches" / "noise_parts.py"
+NOISE_PARTS = ROOT / "benches" / "noise_parts.py"
 BENCH = ROOT / "benches" / "noise.sp"
 FILTER = ROOT / "build" / "netlist" / "gmc_lpf.spice"
 SPEC = ROOT / "specs" / "gmc_lpf.toml"
 PREDICTED = ROOT / "design" / "gmc_lpf.predicted.toml"
-SMALL = Path(__file__).resolve().parent / "cases" / "noise_parts_small.raw"
+SMALL = ROOT / "tests" / "cases" / "noise_parts_small.txt"
 MOS = "onoise_total.m.xdut.x1.xm1.msky130_fd_pr__nfet_01v8_lvt"
 RESISTOR = "onoise_total_r.xdut.xbias.xri1.x0.rbody"
 THERMAL_OFF = {MOS + ".id": "0", RESISTOR + "_thermal": "0"}
