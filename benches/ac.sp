@@ -8,6 +8,7 @@ vsource vin 0 dc {vcm} ac 1
 
 * trim bits at CMOS levels, from the code that the search sets
 .include trim_bits.sp
+xtrim vdd trim5 trim4 trim3 trim2 trim1 trim0 trim_bits
 
 xdut vin out trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 gmc_lpf
 cload out 0 1p

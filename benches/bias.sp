@@ -8,6 +8,7 @@ vref cm 0 {vcm}
 
 * trim bits at CMOS levels
 .include trim_bits.sp
+xtrim vdd trim5 trim4 trim3 trim2 trim1 trim0 trim_bits
 xbias vbn1 vbn2 trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 bias_gm
 
 * transconductance with the output held at VCM; each OTA returns its tail current through its own source

@@ -6,9 +6,10 @@ vdd vdd 0 {vdd}
 * the previous stage: an ideal source at VCM, with ac 1 for the trim search
 vsource vin 0 dc {vcm} ac 1
 
-* trim bits at CMOS levels, from the code that the search sets; their sources are not vdd, so the current that
-* they drive into the trim switches' gates is not supply current
+* trim bits at CMOS levels, from the code that the search sets; they follow vdd through controlled sources that
+* draw nothing from it, so the current that they drive into the trim switches' gates is not supply current
 .include trim_bits.sp
+xtrim vdd trim5 trim4 trim3 trim2 trim1 trim0 trim_bits
 
 xdut vin out trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 gmc_lpf
 cload out 0 1p

@@ -1,6 +1,8 @@
 * factory trim of gmc_lpf, included by every deck of the block at the head of its control block
-* The search runs at 27 C and the chosen code is held at the run temperature. reset reloads the deck's .temp, so
-* 27 C is set again after every reset. A run is one mismatch sample, and signoff keeps it across alterparam and reset.
+* The search runs at 27 C and on the nominal 1.2 V, and the chosen code is held at the run's temperature and
+* supply, since the supply may move after the trim. reset reloads the deck's .temp, so 27 C is set again after every
+* reset. The run's supply is read from the source vdd. A run is one mismatch sample, and signoff keeps it across
+* alterparam and reset.
 * The -90 degree point is where the real part of v(out)/v(vin) turns negative, so no phase unit is read. The code
 * found is the nearer of the two whose -90 degree points lie either side of 1 MHz, and a block that cannot reach
 * 1 MHz ends at code 0 or 63, which the trim_code row refuses.
@@ -12,6 +14,8 @@ else
 end
 * the search's vectors go to the const plot, which every later plot reads, and are changed in place
 setplot const
+let trim_run_vdd = @vdd[dc]
+alterparam vdd = 1.2
 let trim_target_hz = 1e6
 let trim_f90 = vector(64) * 0
 let trim_low = 0
@@ -68,5 +72,6 @@ let trim_f90_hz = trim_f90[trim_code]
 print trim_code trim_f90_hz
 
 alterparam code = $&trim_code
+alterparam vdd = $&trim_run_vdd
 reset
 option temp = $trim_run_temp

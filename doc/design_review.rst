@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of ``gmc_lpf`` was reviewed once before any design work. The review worked from the requirements and the plan by reading, hand calculation and single-device ngspice runs, and simulated no transconductor, bias core or whole filter. A second review of the plan, by reading alone, added the case S1. Two later reviews added R9 to R13. A review of the first landing, by calculation and by reading the landed code, added R9 and R10. A review of the bias, trim and block plan worked concrete cases through schematic-level ngspice runs of a constant-gm core feeding the two transconductors, and added R11 to R13. A schematic-level simulation of the assembled lowpass, made from the landed cells, added R14. Those runs were not of the project's own bias, so their figures show the mechanisms and not this design's numbers. This table records each finding in the project's own words, the fix that the plan now carries, and the test or run of this project that covers it. A part that is not built yet is marked so. The figures of ``signoff run`` are those of the sign-off run on the final views, made on 25 December 2026 and ended at 09:55 UTC, and described in Transconductor cells, Constant-gm bias and Lowpass block gmc_lpf.
+The plan of ``gmc_lpf`` was reviewed once before any design work. The review worked from the requirements and the plan by reading, hand calculation and single-device ngspice runs, and simulated no transconductor, bias core or whole filter. A second review of the plan, by reading alone, added the case S1. Two later reviews added R9 to R13. A review of the first landing, by calculation and by reading the landed code, added R9 and R10. A review of the bias, trim and block plan worked concrete cases through schematic-level ngspice runs of a constant-gm core feeding the two transconductors, and added R11 to R13. A schematic-level simulation of the assembled lowpass, made from the landed cells, added R14. Probes of the signed-off block, its benches at crossings of corner, temperature and supply and a random change of its sizes, added R24 to R27. The shared design review's R15 to R23 belong to the LDO, to the start-up margin of ``bias_gm`` and to the next release's blocks, none of which is built yet, and stand outside this table. Those runs were not of the project's own bias, so their figures show the mechanisms and not this design's numbers. This table records each finding in the project's own words, the fix that the plan now carries, and the test or run of this project that covers it. A part that is not built yet is marked so. The figures of ``signoff run`` are those of the sign-off run on the final views, made on 25 December 2026 and ended at 09:55 UTC, and described in Transconductor cells, Constant-gm bias and Lowpass block gmc_lpf.
 
 .. list-table::
    :header-rows: 1
@@ -88,3 +88,24 @@ The plan of ``gmc_lpf`` was reviewed once before any design work. The review wor
      - yield loss of a few per cent at the passive corners
      - Size the span from the spread of f0 before the trim, the passive corners at 3 sigma with two codes to spare at each end, with the nominal code in the middle, and add the project's f-3dB and trim code rows on 30 samples at ss_rclow and ff_rchigh.
      - The rows ``f3db_mismatch_passive`` and ``trim_code_mismatch_passive`` of ``signoff run`` hold f-3dB within the specification and the code within 2 to 61 on 30 samples at ss_rclow and ff_rchigh, at -40, 27 and 85 C after extraction. Run on the design before the change (``signoff sim signoff/gmc_lpf.toml ac`` at each passive corner on 25 December 2026), they were met: codes 11 to 26 at ss_rclow and 52 to 60 at ff_rchigh, f-3dB from 944.5 to 1050.3 kHz. The margin rested on a sample draw, since that span of 0.667 to 1.448 of nominal gm left about 2 sigma at ff_rchigh. The tool now predicts the spread from the kit's threshold mismatch and the sensitivity of each device, 6.08 % at tt, and sizes the span to about 0.62 to 1.60 of nominal gm (Constant-gm bias, sections Sizing and Spread of f0 before the trim). ``tests/test_bias.py`` holds the coverage budget with cases just met and just missed, and the two largest sensitivities to ngspice. After the change the sign-off run gave codes 10 to 32 at ss_rclow and 46 to 58 at ff_rchigh, f-3dB from 937.3 to 1069.6 kHz, and a spread of gm before the trim of 5.3 to 6.0 % on its samples (Lowpass block gmc_lpf).
+
+   * - R24
+     - The trim search set 27 C but kept the run's supply, so a run at 1.164 or 1.236 V trimmed the part again at that supply instead of measuring the part trimmed at 1.2 V. A crossings probe of the extracted block found three of ten corner and supply pairs one code from their 1.2 V code (tt and ss_rclow at 1.236 V, ff_rchigh at 1.164 V).
+     - a bench that measures another part than the one trimmed
+     - The search sets the nominal 1.2 V as it sets 27 C, and restores the run's supply and temperature before the bench measures.
+     - ``benches/trim_search.sp`` reads the run's supply from the source vdd, searches at 1.2 V and 27 C, and restores both (Lowpass block gmc_lpf, section Factory trim). ``tests/test_filter_benches.py`` runs it on an ideal stand-in whose f0 moves 2.2 % over 36 mV, where a search on the run's supply would choose codes 22 and 19 at 1.164 and 1.236 V, and holds the code to the 1.2 V code 20 with the -3 dB point and the supply current measured on the run's supply. On the schematic netlists at ff_rchigh, 27 C and 1.164 V, the same test holds the search's -90 degree frequency to that of the 1.2 V run within 10 ppm, where the supply moves it by 0.4 %, and requires the gain at 10 kHz to differ from the 1.2 V run's. With the line that sets 1.2 V or the line that restores the run's supply removed from the search, four of these tests fail. The locked rows run at 1.2 V, and the sign-off run ended at 15:59 UTC on 25 December 2026 (SIGNOFF PASS) gave the same ranges of code, f-3dB, gain, noise, HD3 and supply current over the corners as the run before the change.
+   * - R25
+     - The start-up bench held code 39, while the trim chooses 52 at ss with high R and C and 18 at ff with low R and C, which move the core current by about +29 % and -26 %, and the mismatch samples reach codes 10 to 58.
+     - a row judged off the part's own point
+     - Run the start-up rows at the nominal code and at codes 2 and 61, the ends of the range that the row ``trim_code_mismatch_passive`` allows.
+     - The rows ``startup_fast``, ``startup_slow``, ``startup_current`` and ``divider_range`` of ``signoff run`` run at codes 2, 39 and 61 at every corner and temperature after extraction, where the core current at tt and 27 C reads 0.386, 0.630 and 1.002 uA. In the sign-off run ended at 15:59 UTC on 25 December 2026 every row held at all 45 points, ``startup_fast`` from 0.99715 to 1.00126 (Constant-gm bias, section Start-up). The planted fault ``startup_pull_off`` fell outside ``startup_fast`` at 24 of the 45 points.
+   * - R26
+     - The trim bits of the ramped copies of the start-up bench sat at the steady supply's level from the start, while the copies' own supplies were still rising.
+     - a bench unlike the product
+     - The bits of each copy follow that copy's own supply.
+     - ``benches/trim_bits.sp`` is a subcircuit that sets each bit at the level of the supply it is given, and each copy of the start-up bench places its own on its own supply. ``tests/test_startup_bench.py`` holds the copy's trim bits and its ``bias_gm`` to the copy's supply port and each copy to a supply of its own, and the bench check of ``tests/test_ota_bench.py`` holds every bench to the shared bits. At code 39 ``startup_fast`` read 0.99538 to 1.00054 before the change and 0.99715 to 1.00054 after it.
+   * - R27
+     - With OTA2's tail at 9 fingers, drawn at random from the sizes file, the fast-ramp copy of the start-up bench at ss and -40 C read 11.09 times the steady core current and held it for 3 ms, because the VCM divider's res_xhigh_po nodes had settled at thousands of volts and beyond. The kit's model gives the body a negative resistance above about 7 V per um of length, and one numerical excursion during the ramp reached it. The bench printed the figure as if it were a part.
+     - a run can settle in a solution that is not physical and still print a figure
+     - The start-up bench prints each copy's divider output and the greatest excursion of the divider's nodes past either rail over the run, and a row holds it within 0.1 V, so that such a solution voids the run.
+     - The row ``divider_range`` of ``signoff run`` holds the greatest excursion at 0.1 V or less at every corner, temperature and code after extraction, and read 0 V at all 45 points in the run ended at 15:59 UTC on 25 December 2026. The layout labels the divider's inner nodes so that the extracted netlist names them (Constant-gm bias, section Layout). ``tests/test_startup_bench.py`` reads known excursions of stand-in dividers, one just past the limit, takes the greatest in both orders, and prints no figure where a node is missing. The 9-finger case was run again outside CI: with the views and bench of before the change and the divider measurement added, it read 11.089 with an excursion of 5.84e8 V, and with the views and bench of this change it read 0.99878 to 1.00076 with 0 V at all 45 points of corner, temperature and code (Constant-gm bias, section Start-up).

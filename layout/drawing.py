@@ -13,6 +13,7 @@ LAYERS = {
     "capm": (89, 44),
 }
 LABEL_MET4 = (71, 5)
+LABEL_MET1 = (68, 5)
 
 # implants and markers that each transistor row gets as one box, so that the gaps between devices never form a spacing fault
 ROW_MERGED = ("nsdm", "psdm", "lvtn", "npc", "nwell")
@@ -281,6 +282,7 @@ class Builder:
         self.geometry = {}
         self.layer = {name: self.layout.layer(*spec) for name, spec in LAYERS.items()}
         self.label_layer = self.layout.layer(*LABEL_MET4)
+        self.local_label_layer = self.layout.layer(*LABEL_MET1)
 
     def device_cell(self, name):
         if name in self.cells:
@@ -513,6 +515,11 @@ class CellLayout:
                     right = pads[position + 1][1]
                     y = pad.bottom if side == "bottom" else line - BRIDGE
                     b.box(top, "met1", pad.left, y, right.right, y + BRIDGE)
+                    # A net that never leaves the row is named on its bridge, so that the extracted netlist can
+                    # be probed there as the schematic is.
+                    if net in row.local:
+                        label = db.Trans(int((pad.left + right.right) // 2), int(y + BRIDGE // 2))
+                        top.shapes(b.local_label_layer).insert(db.Text(net, label))
                 if (position - 1, side) in joined or net in row.local:
                     continue
                 y = pad.bottom + VIA1_PAD // 2 if side == "bottom" else line - VIA1_PAD // 2

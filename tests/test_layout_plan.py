@@ -190,6 +190,19 @@ def test_bars_in_series_meet_at_one_end(bias):
                 assert all(net in joined for net in shared)
 
 
+def test_divider_nodes_keep_their_names_after_extraction(sizes, bias):
+    """The start-up bench probes every inner node of the VCM divider after extraction. A node that stays on its bar
+    row gets a label on its bridge, and one that reaches a transistor is matched by lvs."""
+    local = set().union(*(row.local for row in bias if isinstance(row, drawing.BarRow)))
+    touched = {net for _, _, drain, gate, source, _ in emit.bias_transistors(sizes.bias)
+               for net in (drain, gate, source)}
+    divider = [plus for name, _, plus, _, _ in emit.bias_resistors(sizes.bias) if name.startswith("RD")][1:]
+    assert len(divider) == sizes.bias.divider_upper + sizes.bias.divider_lower - 1
+    for node in divider:
+        assert (node in local) != (node in touched), node
+    assert "vce" in touched
+
+
 def row_of(rows, instance):
     return next(row for row in rows if isinstance(row, drawing.Row) and
                 any(slot.instance == instance for slot in row.slots))

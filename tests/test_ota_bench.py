@@ -12,7 +12,8 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "ota.sp"
 SIZES = ROOT / "design" / "gmc_lpf.sizes.toml"
 NETLISTS = [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in ("ota_gm1", "ota_gm2", "bias_gm")]
-TRIM = re.compile(r"^vtrim(\d) trim\1 0 \{vdd \* \(floor\((\w+) / (\d+)\) - 2 \* floor\(\2 / (\d+)\)\)\}$", re.M)
+TRIM = re.compile(r"^etrim(\d) trim\1 0 supply 0 \{floor\((\w+) / (\d+)\) - 2 \* floor\(\2 / (\d+)\)\}$", re.M)
+TRIM_INSTANCE = re.compile(r"^x\w+ (\w+) trim5 trim4 trim3 trim2 trim1 trim0 trim_bits$", re.M)
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 BOLTZMANN = 1.380649e-23
 F0 = 1e6
@@ -30,13 +31,16 @@ def vcm_v(design):
 
 
 def check_trim(bench, name="nominal_code"):
-    """The bench sets VCM and the nominal code of the sizes, and drives each trim bit from its own binary digit."""
+    """The bench sets VCM and the nominal code of the sizes, and drives each trim bit from its own binary digit at
+    the level of a supply."""
     design = sizes()
     text = bench.read_text()
     # the trim sources stand in one file that the decks include
     assert re.search(r"^\.include trim_bits\.sp$", text, re.M), f"{bench.name} does not include trim_bits.sp"
+    assert TRIM_INSTANCE.search(text), f"{bench.name} does not place the trim bits"
     assert re.search(rf"^\.param .*\bcode={name}\b", text, re.M), f"{bench.name} does not set code to {name}"
     assert not TRIM.search(text), f"{bench.name} has trim sources of its own"
+    assert not re.search(r"^[ev]\w* trim\d ", text, re.M), f"{bench.name} drives a trim bit itself"
     text += (bench.parent / "trim_bits.sp").read_text()
     code = re.search(rf"^\.param .*\b{name}=(\d+)\b", text, re.M)
     assert code, f"{bench.name} has no {name} parameter"
@@ -82,7 +86,31 @@ def figures(text):
     return found
 
 
-def simulate(deck, folder, corner="tt", temperature=27, netlists=NETLISTS):
+# passive crossings as their process corner and their resistor and capacitor corner
+CROSSINGS = {"ss_rclow": ("ss", "low"), "ff_rchigh": ("ff", "high")}
+
+
+def corner_lines(library, corner):
+    """The kit's section of a process corner, or for a passive crossing the section of its process with the
+    resistor and capacitor files of its passive corner in place of the nominal ones."""
+    if corner not in CROSSINGS:
+        return [f".lib {library} {corner}"]
+    process, passive = CROSSINGS[corner]
+    section = re.search(rf"^\.lib {process}\n(.*?)^\.endl {process}$", library.read_text(), re.M | re.S)
+    if not section:
+        pytest.fail(f"{library} has no section {process}")
+    body = section.group(1)
+    for nominal, moved in (("parameters_res_nom", f"parameters_res_{passive}"),
+                           ("parameters_cap_nom", f"parameters_cap_{passive}"),
+                           ("res_typical__cap_typical", f"res_{passive}__cap_{passive}")):
+        if nominal not in body:
+            pytest.fail(f"the section {process} of {library} names no {nominal}")
+        body = body.replace(nominal, moved)
+    return [re.sub(r"^\.include (\S+)$", lambda found: f".include {library.parent / found.group(1)}", line)
+            for line in body.splitlines() if line.strip() and not line.startswith("*")]
+
+
+def simulate(deck, folder, corner="tt", temperature=27, netlists=NETLISTS, supply=1.2):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     for netlist in netlists:
@@ -92,7 +120,8 @@ def simulate(deck, folder, corner="tt", temperature=27, netlists=NETLISTS):
     run = folder / deck.stem
     run.mkdir()
     body = deck.read_text().split("\n", 1)[1]
-    lines = [f"* {deck.name} at {corner}", f".lib {library} {corner}", f".temp {temperature}", ".param vdd=1.2"]
+    lines = [f"* {deck.name} at {corner}", *corner_lines(library, corner), f".temp {temperature}",
+             f".param vdd={supply:g}"]
     lines += [f".include {netlist}" for netlist in netlists]
     wrapper = run / deck.name
     wrapper.write_text("\n".join(lines) + "\n" + body)

@@ -2,7 +2,7 @@
 
 `bias_gm` sets the tail currents of `ota_gm1` and `ota_gm2` so that the transconductance of their input devices is fixed by a resistor. It is a beta-multiplier core whose resistor is trimmed with six bits, one reference that copies the core current into a replica of OTA1's tail, and a start-up latch that draws no current once the core runs. The plan it follows is the section Bias and trim of the zarif-sizer architecture.
 
-The measured figures in this document come from the sign-off run on the final views, made on 25 December 2026 and ended at 09:55 UTC (`signoff run signoff/gmc_lpf.toml`, SIGNOFF OPEN with lock, rebuilt, drc, lvs, pex and faults passing and the filter block's rows open). That run ran the benches on the extracted cells, with the wiring capacitance extracted and no wire resistance, at the five corners tt, ss, ff, ss_rclow and ff_rchigh and at -40, 27 and 85 C.
+The measured figures in this document come from the sign-off run on the final views, made on 25 December 2026 and ended at 09:55 UTC (`signoff run signoff/gmc_lpf.toml`, SIGNOFF OPEN with lock, rebuilt, drc, lvs, pex and faults passing and the filter block's rows open), except those of section Start-up, which name their own run. That run ran the benches on the extracted cells, with the wiring capacitance extracted and no wire resistance, at the five corners tt, ss, ff, ss_rclow and ff_rchigh and at -40, 27 and 85 C.
 
 ## Design
 
@@ -175,17 +175,39 @@ The passive corner moves the capacitors as well as the string, so the trim must 
 
 ## Start-up
 
-`benches/startup.sp` runs three copies of `bias_gm`, each loaded by both OTAs as followers at VCM. One runs from a steady supply, one from a supply ramp of 1 us and one from a ramp of 1 ms. The bench compares the core current of each ramped copy with the steady copy's 100 us after its ramp ends. It also reads the current of MU, MH and MIP in the steady copy through copies of them at their operating points. The plan asks for the ramps at ss and -40 C and at ff and 85 C, and sign-off runs them at all 15 points.
+`benches/startup.sp` runs three copies of `bias_gm`, each loaded by both OTAs as followers at VCM. One runs from a steady supply, one from a supply ramp of 1 us and one from a ramp of 1 ms. Each copy takes its trim bits from logic on its own supply, so the bits rise with its ramp as they do in the product. The bench compares the core current of each ramped copy with the steady copy's 100 us after its ramp ends. It also reads the current of MU, MH and MIP in the steady copy through copies of them at their operating points. The plan asks for the ramps at ss and -40 C and at ff and 85 C, and sign-off runs them at all 15 points.
+
+Every start-up row runs at the nominal code 39 and at codes 2 and 61, the ends of what the factory trim may choose on mismatch at the passive crossings (the row `trim_code_mismatch_passive` of Lowpass block gmc_lpf). The code sets the core current, which at tt and 27 C read 0.386 uA at code 2, 0.630 uA at code 39 and 1.002 uA at code 61 in the run named below.
+
+The measured figures of this section come from the sign-off run made on 25 December 2026, started at 15:43 and ended at 15:59 UTC (`signoff run signoff/gmc_lpf.toml`, SIGNOFF PASS). Each row held at all 45 points of the five corners, three temperatures and three codes.
 
 | row | figure | limit | measured |
 |---|---|---|---|
-| `startup_fast` | core current 100 us after a 1 us ramp, over the steady copy's | 0.99 to 1.01 | 0.99538 to 1.00054, the furthest at ss_rclow, -40 C |
-| `startup_slow` | core current 100 us after a 1 ms ramp, over the steady copy's | 0.99 to 1.01 | 1.0000 at every point, within 1.8e-7 |
-| `startup_current` | current of MU, MH and MIP once the core runs, over the core current | at most 0.01 | 4.4e-6 to 9.0e-4, the highest at ff_rchigh, 85 C |
+| `startup_fast` | core current 100 us after a 1 us ramp, over the steady copy's | 0.99 to 1.01 | 0.99715 to 1.00126, the furthest at ss, -40 C and code 39 |
+| `startup_slow` | core current 100 us after a 1 ms ramp, over the steady copy's | 0.99 to 1.01 | 1.0000 at every point, within 2.6e-7 |
+| `startup_current` | current of MU, MH and MIP once the core runs, over the core current | at most 0.01 | 2.7e-6 to 1.45e-3, the highest at ff_rchigh, 85 C and code 2 |
+| `divider_range` | greatest excursion of the VCM divider's nodes past either rail of their copy's supply, over the three copies and the whole run | at most 0.1 V | 0 V at every point |
 
-The planted fault `startup_pull_off` ties the gate of MU to vss, so the pull device never conducts. Sign-off builds the patched copy and runs the start-up rows on it. In the same run `startup_fast` caught it with 6.2e-7 at ss_rclow and -40 C, and 8 of the 15 points fell outside the row. At the other seven the core came within the row without the pull device.
+The planted fault `startup_pull_off` ties the gate of MU to vss, so the pull device never conducts. Sign-off builds the patched copy and runs the start-up rows on it. In the same run `startup_fast` caught it at 24 of the 45 points, the furthest with -1.6e-6 at ff, -40 C and code 39. At the other 21 points the core came within the row without the pull device.
 
-Before the trim string was lengthened for the spread of f0, the same row read 0.99896 to 1.00053. The string and the switches are the only devices that changed, and the change of the start-up is not separated into its sources here. The margin of the start-up over the ramp speed and the wiring is thin, as finding R19 of the shared design review reports.
+Before the trim bits followed the ramps, the row read 0.99538 to 1.00054 at code 39, the furthest at ss_rclow and -40 C. The margin of the start-up over the ramp speed and the wiring is thin, as finding R19 of the shared design review reports.
+
+### Divider range
+
+The VCM divider is a string of res_xhigh_po units. The shared design review reports (finding R27) that the kit's model gives the body of such a unit a negative resistance above about 7 V per um of length, so a ramp in which one numerical excursion reaches that field can leave the divider, and the core with it, in a solution that is not physical. For each copy the start-up bench prints the divider output vce when that copy is measured (`vce_run_v`, `vce_fast_v`, `vce_slow_v`) and the greatest excursion of the divider's inner nodes past either rail of the copy's own supply over the whole run, negative while every node stays inside. The row `divider_range` holds the greatest of the three copies at 0.1 V or less, so that a run in such a solution fails on that row instead of passing or failing the start-up rows as a part. Both ramped copies start from 0 V on every node and rail, so their excursion reads 0 V, while the steady copy reads -70.6 mV, one unit of the divider inside each rail. vce read 0.7764 to 0.7767 V in every copy at every point of the run.
+
+The bench lists the divider's nodes by their schematic names, and `tests/test_startup_bench.py` holds that list to the divider of the sizes. After extraction the nodes carry those names through the labels of the layout (section Layout). A node that ngspice cannot find leaves its copy's figure and `divider_excursion_v` unprinted, so the row fails as not measured. The same test runs the bench on stand-ins of resistors and controlled sources whose divider nodes are moved past a rail of one copy by known amounts. It reads the steady copy at one unit inside the rails, 0.11 V as 0.11 V, and the greatest of 0.15 and 0.25 V in both orders, above and below a rail and across copies.
+
+### The case of OTA2's tail at 9 fingers
+
+A random change of the sizes file put OTA2's tail at 9 fingers instead of 18, and the start-up bench then read 11.09 times the steady current after the fast ramp at ss and -40 C (finding R27 of the shared design review). The change was run again on 25 December 2026 outside CI, in copies of the tree with that one change, built again by `make schematics netlists layout`, extracted by `signoff run signoff/gmc_lpf.toml --only drc,lvs,pex` and run by `signoff sim signoff/gmc_lpf.toml`.
+
+| run, ended | views and bench | points | `startup_fast` | divider excursion | vce of the fast copy at 101 us |
+|---|---|---|---|---|---|
+| 15:42 UTC | the views and start-up bench as they were before this change, at code 39, with the divider measurement added to the end of the bench's control block and the nodes named as the extraction names them | ss, -40 C | 11.089 | 5.84e8 V, in the fast copy | 2091 V |
+| 16:04 UTC | the views and bench of this change | the five corners at -40, 27 and 85 C, codes 2, 39 and 61 | 0.99878 to 1.00076 | 0 V at every point | 0.7764 to 0.7767 V |
+
+The first run repeats the finding, and `divider_range` reads 5.84e8 V on it against its limit of 0.1 V. In the second run the solution did not appear. The labels and the trim bits of this change alter the order in which ngspice solves, and three controlled sources added to the first run's deck, which change no node of the cells, removed it as well (`startup_fast` 1.0001). Whether a run lands in it depends on the solver's path, and the row fails such a run wherever it appears.
 
 ## Tracking over temperature
 
@@ -219,7 +241,7 @@ The section Bias and trim of the zarif-sizer architecture gives each `vbn` its o
 
 ## Layout
 
-`layout/bias_cell.py` plans the rows, and `layout/drawing.py` places and wires them as it does the transconductor cells (Transconductor cells, section Layout). Neighbouring bars in series meet at the same end and are joined there in met1, and a node that joins only two bars stays on its row. From the bottom up the rows are these.
+`layout/bias_cell.py` plans the rows, and `layout/drawing.py` places and wires them as it does the transconductor cells (Transconductor cells, section Layout). Neighbouring bars in series meet at the same end and are joined there in met1, and a node that joins only two bars stays on its row. Such a node carries a met1 label with its schematic name on its join, so that the extracted netlist names it as the schematic does, and the start-up bench probes the divider's inner nodes by those names (section Start-up). From the bottom up the rows are these.
 
 1. The VCM divider, RD1 to RD17 in series.
 2. The string, RF1 to RF6 and the segments from bit 5 down to bit 0, followed by RI1 and RI2.

@@ -31,7 +31,9 @@ The gate term is the table cgg of one pair device for each OTA input on the node
 
 ### Factory trim
 
-The trim is a factory trim at 27 C. Every bench of the block includes `benches/trim_search.sp` at the head of its control block. The search sets 27 C and finds, by binary search over the code, the two neighbouring codes whose -90 degree points of v(out)/v(vin) lie either side of 1 MHz, and keeps the nearer. It then restores the run temperature and leaves the block at that code, so each bench measures the trimmed part, and it prints `trim_code`. The trim target is ω0 rather than the -3 dB point, so a Q error is left in f-3dB for the rows to see. A part that cannot reach 1 MHz ends at code 0 or 63, and the project's `trim_code` row refuses both.
+The trim is a factory trim at 27 C on the nominal supply of 1.2 V. Every bench of the block includes `benches/trim_search.sp` at the head of its control block. The search sets 27 C and 1.2 V and finds, by binary search over the code, the two neighbouring codes whose -90 degree points of v(out)/v(vin) lie either side of 1 MHz, and keeps the nearer. It then restores the run's temperature and supply and leaves the block at that code, so each bench measures the part as trimmed, and it prints `trim_code`. The supply is restored as well as the temperature because it moves after the trim, over the LDO's output of 1.164 to 1.236 V in the product. The trim target is ω0 rather than the -3 dB point, so a Q error is left in f-3dB for the rows to see. A part that cannot reach 1 MHz ends at code 0 or 63, and the project's `trim_code` row refuses both.
+
+The trim bits come from `benches/trim_bits.sp`, a subcircuit of controlled sources that sets each bit of the parameter `code` at the level of the supply that it is given and draws no current from it. `tests/test_filter_benches.py` runs the search on an ideal stand-in whose f0 moves 2.2 % over 36 mV of supply, where a search on the run's supply would choose code 22 at 1.164 V and code 19 at 1.236 V, and holds it to the 1.2 V code 20 with the -3 dB point measured on the run's supply. It also runs the `ac` bench on the schematic netlists at ff_rchigh and 27 C at 1.164 V and at 1.2 V, and holds the search's -90 degree frequency at 1.164 V to that of the 1.2 V run within 10 ppm, while the gain at 10 kHz, which the supply moves by 0.016 dB there, must differ. The locked rows all run at 1.2 V, so the search on the nominal supply leaves their figures as they were.
 
 ## Benches and rows
 
