@@ -46,9 +46,9 @@ def test_divider_nodes_follow_the_sizes():
 
 
 def stand_in(folder, fast_above=0.0, fast_below=0.0, slow_below=0.0, missing=None):
-    """bias_gm and both OTAs as resistors, with every divider node at its share of the supply. The fast copy's
-    supply alone lies between 0.3 and 1.1 V in the first 10 us, and the slow copy's alone stays under 1.1 V from
-    300 to 320 us, so those windows move one node of one copy past a rail by a known amount."""
+    """bias_gm and both OTAs as resistors, with every divider node a controlled source at its share of the supply.
+    The fast copy's supply alone lies between 0.3 and 1.1 V in the first 10 us, and the slow copy's alone stays
+    under 1.1 V from 300 to 320 us, so those windows move one node of one copy past a rail by a known amount."""
     nodes = divider_nodes()
     fast = "(v(vdd) > 0.3 ? 1 : 0) * (v(vdd) < 1.1 ? 1 : 0) * (time < 10u ? 1 : 0)"
     slow = "(v(vdd) < 1.1 ? 1 : 0) * (time > 300u ? 1 : 0) * (time < 320u ? 1 : 0)"
