@@ -5,6 +5,7 @@ from pathlib import Path
 
 import pytest
 from sizes_edit import SIZES, sizes_file
+from test_startup_bench import divider_nodes
 
 from zarif_sizer import emit
 
@@ -196,7 +197,7 @@ def test_divider_nodes_keep_their_names_after_extraction(sizes, bias):
     local = set().union(*(row.local for row in bias if isinstance(row, drawing.BarRow)))
     touched = {net for _, _, drain, gate, source, _ in emit.bias_transistors(sizes.bias)
                for net in (drain, gate, source)}
-    divider = [plus for name, _, plus, _, _ in emit.bias_resistors(sizes.bias) if name.startswith("RD")][1:]
+    divider = divider_nodes(sizes.bias)
     assert len(divider) == sizes.bias.divider_upper + sizes.bias.divider_lower - 1
     for node in divider:
         assert (node in local) != (node in touched), node

@@ -17,10 +17,13 @@ def loaded_copy():
     return found.group(1), found.group(2)
 
 
-def divider_nodes():
-    """The inner nodes of the VCM divider of the sizes, from the top down."""
-    resistors = [item for item in emit.bias_resistors(emit.read_sizes(SIZES).bias) if item[0].startswith("RD")]
-    return [plus for _, _, plus, _, _ in resistors[1:]]
+def divider_nodes(bias):
+    """The inner nodes of the VCM divider of bias_gm, from the top down."""
+    return [plus for name, _, plus, _, _ in emit.bias_resistors(bias) if name.startswith("RD")][1:]
+
+
+def committed_bias():
+    return emit.read_sizes(SIZES).bias
 
 
 def test_each_copy_takes_its_trim_bits_from_its_own_supply():
@@ -41,7 +44,7 @@ def test_each_copy_takes_its_trim_bits_from_its_own_supply():
 def test_divider_nodes_follow_the_sizes():
     listed = re.findall(r"(?m)^\s*foreach node (.+)$", BENCH.read_text())
     assert len(listed) == 1, "startup.sp does not list the divider nodes once"
-    assert listed[0].split() == divider_nodes()
+    assert listed[0].split() == divider_nodes(committed_bias())
     assert "vce" in listed[0].split()
 
 
@@ -49,7 +52,7 @@ def stand_in(folder, fast_above=0.0, fast_below=0.0, slow_below=0.0, missing=Non
     """bias_gm and both OTAs as resistors, with every divider node a controlled source at its share of the supply.
     The fast copy's supply alone lies between 0.3 and 1.1 V in the first 10 us, and the slow copy's alone stays
     under 1.1 V from 300 to 320 us, so those windows move one node of one copy past a rail by a known amount."""
-    nodes = divider_nodes()
+    nodes = divider_nodes(committed_bias())
     fast = "(v(vdd) > 0.3 ? 1 : 0) * (v(vdd) < 1.1 ? 1 : 0) * (time < 10u ? 1 : 0)"
     slow = "(v(vdd) < 1.1 ? 1 : 0) * (time > 300u ? 1 : 0) * (time < 320u ? 1 : 0)"
     units = len(nodes) + 1
@@ -83,13 +86,15 @@ def run(tmp_path, **moves):
 
 def test_divider_figures_against_hand_values(tmp_path):
     found = run(tmp_path)
+    bias = committed_bias()
+    units = bias.divider_upper + bias.divider_lower
     # the steady copy's top and bottom nodes sit one unit inside its rails; the ramped copies start at 0 V on both
-    unit_v = SUPPLY_V / (len(divider_nodes()) + 1)
+    unit_v = SUPPLY_V / units
     assert found["divider_excursion_run_v"] == pytest.approx(-unit_v, abs=1e-6)
     assert found["divider_excursion_fast_v"] == pytest.approx(0.0, abs=1e-9)
     assert found["divider_excursion_slow_v"] == pytest.approx(0.0, abs=1e-9)
     assert found["divider_excursion_v"] == pytest.approx(0.0, abs=1e-9)
-    tap = emit.read_sizes(SIZES).bias.divider_lower / (len(divider_nodes()) + 1)
+    tap = bias.divider_lower / units
     for copy in COPIES:
         assert found[f"vce_{copy}_v"] == pytest.approx(tap * SUPPLY_V, abs=1e-4)
 
