@@ -12,7 +12,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 SCHEMATICS := $(CELLS:%=schematics/%.sch)
 
-.PHONY: all size sizes tables build/tables test venv schematics build/schematics netlists layout views signoff clean pdk
+.PHONY: all size sizes bench tables build/tables test venv schematics build/schematics netlists layout views signoff clean pdk
 
 all: size
 
@@ -33,6 +33,10 @@ size: venv
 # the committed sizes and predicted figures are the main job's output
 sizes: size
 	cp build/sized/gmc_lpf.sizes.toml build/sized/gmc_lpf.predicted.toml design/
+
+# the main job five times on one core, and the median of its wall times
+bench: venv
+	$(PY) benchmarks/main_job.py --spec $(SPEC) --out build/bench --runs 5
 
 tables: pdk venv
 	$(PY) -m zarif_sizer.characterise --out zarif_sizer/tables --work build/tables/work

@@ -257,6 +257,98 @@ def test_span_takes_the_greatest_and_least_string_over_the_corners(monkeypatch, 
     assert lowest == pytest.approx(np.exp(-0.15) / 1.25)
 
 
+def test_span_solves_the_corners_of_a_process_together(monkeypatch, passives):
+    calls = []
+
+    def resistance_for(tables, parts, cells, gm, corner, *rest):
+        calls.append((corner, len(gm)))
+        return 1 / gm
+
+    monkeypatch.setattr(bias, "_resistance_for", resistance_for)
+    wanted = {corner: 1.0 + 0.1 * index for index, corner in enumerate(bias.CORNERS)}
+    highest, lowest = bias._span(None, passives, None, None, wanted, 0.0, 0.78, VDD, 0.77, BUDGET)
+    assert calls == [("tt", 2), ("ss", 4), ("ff", 4)]
+    assert lowest < highest
+
+
+def test_resistance_for_each_gm_of_an_array_is_the_one_found_alone(design, designed, tables):
+    cells = tuple(cell.parts for cell in designed.cells)
+    where = ("ss", 27.0, designed.vcm_v, VDD, bias.divided_vcm(design.sizes, VDD))
+    wanted = np.array([0.96, 1.04]) * designed.cells[0].gm_us * 1e-6
+    together = bias._resistance_for(tables, design.sizes.parts, cells, wanted, *where)
+    for gm, resistance in zip(wanted.tolist(), together.tolist()):
+        alone = bias._resistance_for(tables, design.sizes.parts, cells, gm, *where)
+        assert isinstance(alone, float) and alone == resistance
+
+
+@pytest.mark.parametrize("failing", [(), (("ff", 27.0), ("ss_rclow", -40.0))], ids=["none", "two"])
+def test_grouped_solves_each_process_once_and_names_the_first_failure(failing):
+    calls = []
+
+    def solve(group):
+        calls.append(group)
+        for item in group:
+            if item in failing:
+                raise SpecificationError("item", f"{item[0]} at {item[1]:g} C fails")
+        return [f"{corner} {temperature:g}" for corner, temperature in group]
+
+    items = [(corner, temperature) for corner in bias.CORNERS for temperature in bias.TEMPERATURES_C]
+    if not failing:
+        solved = bias._grouped(solve, items, bias._process)
+        assert solved == {item: f"{item[0]} {item[1]:g}" for item in items}
+        assert len(calls) == 9 and [("ss", -40.0), ("ss_rclow", -40.0)] in calls
+        return
+    with pytest.raises(SpecificationError, match="ff at 27 C fails"):
+        bias._grouped(solve, items, bias._process)
+
+
+# gate voltage read off the gate grid
+
+def gate_voltage_through_current(model, corner, temperature, length, current, vds=None, vsb=0.0, clip=False):
+    """bias.gate_voltage with the grid read one gate voltage at a time through Model.current."""
+    current, vsb = np.broadcast_arrays(np.asarray(current, dtype=float), np.asarray(vsb, dtype=float))
+    grid = model.vgs[1:]
+    if vds is None:
+        drain = np.broadcast_to(grid, current.shape + grid.shape)
+    else:
+        drain = np.broadcast_to(np.clip(np.asarray(vds, dtype=float), model.vds[0], model.vds[-1])[..., None],
+                                current.shape + grid.shape)
+    body = np.broadcast_to(np.clip(vsb, model.vsb[0], model.vsb[-1])[..., None], drain.shape)
+    log_current = np.log(model.current(corner, temperature, length, np.broadcast_to(grid, drain.shape), drain, body))
+    target = np.log(current)[..., None]
+    if clip:
+        target = np.clip(target, log_current[..., :1], log_current[..., -1:])
+    if np.any(target < log_current[..., :1]) or np.any(target > log_current[..., -1:]):
+        raise devices.TableError("current", "outside the table")
+    above = np.maximum(np.argmax(log_current >= target, axis=-1), 1)
+    low = np.take_along_axis(log_current, (above - 1)[..., None], -1)[..., 0]
+    high = np.take_along_axis(log_current, above[..., None], -1)[..., 0]
+    fraction = (target[..., 0] - low) / np.maximum(high - low, 1e-30)
+    return grid[above - 1] + fraction * (grid[above] - grid[above - 1])
+
+
+@pytest.mark.parametrize("clip", [False, True])
+@pytest.mark.parametrize("drain, body", [(None, 0.0), (None, "array"), ("array", 0.0), ("array", "array")])
+@pytest.mark.parametrize("model", [devices.MODELS[0], devices.MODELS[1]])
+def test_gate_voltage_equals_the_grid_read_through_current(tables, model, drain, body, clip):
+    table = tables[model]
+    random = np.random.default_rng(21)
+    current = np.exp(random.uniform(np.log(1e-8), np.log(1e-5), (3, 5)))
+    vds = None if drain is None else random.uniform(0.0, 1.3, (3, 5))
+    vsb = random.uniform(-0.1, 0.8, (3, 5)) if body == "array" else body
+    outcomes = []
+    for read in (gate_voltage_through_current, bias.gate_voltage):
+        try:
+            outcomes.append(read(table, "tt", -40.0, 2.0, current, vds, vsb, clip))
+        except devices.TableError:
+            outcomes.append(None)
+    expected, found = outcomes
+    if expected is None:
+        assert found is None
+        return
+    assert found.shape == expected.shape and np.array_equal(found, expected)
+
+
 # spread of f0 before the trim
 
 def test_threshold_sigma_follows_the_gate_area(design):

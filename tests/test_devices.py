@@ -325,6 +325,124 @@ def test_gate_voltage_inverts_the_current(tables):
     assert table.point("ss", -40.0, 1.0, diode, diode).id == pytest.approx(currents, rel=1e-6)
 
 
+# lookup paths
+
+def plain_lookup(table, stored, model, quantity, where, vgs, vds, vsb):
+    """The lookup written out plainly: the voltages broadcast, each placed on its grid, and the eight corners of
+    its cell summed in the logarithm in a fixed order."""
+    corner, temperature, length = where
+    cube = np.log(stored[f"{model}.{quantity}"][table.corners.index(corner), table.temperatures_c.index(temperature),
+                                                 table.lengths_um.index(length)].astype(float))
+    places = []
+    for grid, values in zip((table.vsb, table.vds, table.vgs),
+                            np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (vsb, vds, vgs)))):
+        if len(grid) == 1:
+            places.append((np.zeros(values.shape, dtype=int), np.zeros(values.shape)))
+            continue
+        index = np.clip(np.searchsorted(grid, values, side="right") - 1, 0, len(grid) - 2)
+        places.append((index, np.clip((values - grid[index]) / (grid[index + 1] - grid[index]), 0.0, 1.0)))
+    (i, fi), (j, fj), (k, fk) = places
+    total = 0.0
+    for ii, wi in ((i, 1 - fi), (np.minimum(i + 1, cube.shape[0] - 1), fi)):
+        for jj, wj in ((j, 1 - fj), (j + 1, fj)):
+            for kk, wk in ((k, 1 - fk), (k + 1, fk)):
+                total = total + wi * wj * wk * cube[ii, jj, kk]
+    return np.exp(total)
+
+
+def query_points(table, count, random):
+    """Voltages on the grid, between its points and within the tolerance past its ends, for each axis."""
+    points = []
+    for grid in (table.vgs, table.vds, table.vsb):
+        values = random.uniform(grid[0], grid[-1], count)
+        values[::4] = random.choice(grid, len(values[::4]))
+        values[1::7] = grid[0] - 0.5e-9
+        values[2::7] = grid[-1] + 0.5e-9
+        points.append(values)
+    return points
+
+
+@pytest.mark.parametrize("form", ["numbers", "one-element arrays", "arrays", "broadcast"])
+@pytest.mark.parametrize("model", [NFET, PFET])
+def test_lookup_matches_the_plain_sum_to_the_last_bit(tables, stored, model, form):
+    table = tables[model]
+    random = np.random.default_rng(11)
+    where = ("ss", 85.0, 0.5)
+    vgs, vds, vsb = query_points(table, 28, random)
+    if form == "numbers":
+        queries = [(float(a), float(b), float(c)) for a, b, c in zip(vgs, vds, vsb)]
+    elif form == "one-element arrays":
+        queries = [(np.array([a]), b, np.array(c)) for a, b, c in zip(vgs, vds, vsb)]
+    elif form == "arrays":
+        queries = [(vgs, vds, vsb)]
+    else:
+        queries = [(vgs[None, :], vds[:5, None], vsb[0]), (vgs[:3], vds[:1], vsb[:3, None])]
+    for query in queries:
+        point = table.point(*where, *query)
+        for quantity in devices.IV_QUANTITIES:
+            expected = plain_lookup(table, stored, model, quantity, where, *query)
+            assert np.shape(getattr(point, quantity)) == np.shape(expected)
+            assert np.array_equal(getattr(point, quantity), expected), (quantity, query)
+
+
+@pytest.mark.parametrize("form", ["number", "one-element array", "array"])
+@pytest.mark.parametrize("axis, side", [(axis, side) for axis in ("vgs", "vds", "vsb") for side in (0, -1)])
+def test_lookup_just_outside_each_end_raises(tables, axis, side, form):
+    table = tables[NFET]
+    grid = getattr(table, axis)
+    voltages = {"vgs": 0.5, "vds": 0.4, "vsb": 0.3}
+    voltages[axis] = grid[side] + (2e-9 if side else -2e-9)
+    if form == "one-element array":
+        voltages[axis] = np.array([voltages[axis]])
+    elif form == "array":
+        voltages[axis] = np.array([grid[0], 0.5 * (grid[0] + grid[-1]), voltages[axis]])
+    with pytest.raises(TableError) as raised:
+        table.current("tt", 27.0, 2.0, **voltages)
+    assert raised.value.quantity == axis
+    if axis != "vgs":
+        with pytest.raises(TableError):
+            table.sweep("tt", 27.0, 2.0, **{name: voltages[name] for name in ("vds", "vsb")})
+
+
+@pytest.mark.parametrize("model", [NFET, PFET])
+def test_sweep_reads_the_current_at_each_gate_point(tables, model):
+    table = tables[model]
+    random = np.random.default_rng(12)
+    _, vds, vsb = query_points(table, 12, random)
+    gates = np.broadcast_to(table.vgs, (12, len(table.vgs)))
+    swept = table.sweep("ff", -40.0, 1.0, vds[:, None], vsb[:, None])
+    assert np.array_equal(swept, table.current("ff", -40.0, 1.0, gates, vds[:, None], vsb[:, None]))
+    swept = table.sweep("ff", -40.0, 1.0, vds[:, None], 0.0)
+    assert np.array_equal(swept, table.current("ff", -40.0, 1.0, gates, vds[:, None], 0.0))
+    diode = table.sweep("ff", -40.0, 1.0)
+    assert np.array_equal(diode, table.current("ff", -40.0, 1.0, table.vgs, np.maximum(table.vgs, table.vds[0])))
+    assert table.sweep("ff", -40.0, 1.0) is diode and not diode.flags.writeable
+
+
+@pytest.mark.parametrize("shape", [(), (1,), (9,)])
+def test_current_within_holds_each_voltage_to_the_table(tables, shape):
+    table = tables[NFET]
+    random = np.random.default_rng(13)
+    voltages = [random.uniform(grid[0] - 0.2, grid[-1] + 0.2, shape) for grid in (table.vgs, table.vds, table.vsb)]
+    current, valid = table.current_within("tt", 27.0, 2.0, *voltages)
+    held = [np.clip(value, grid[0], grid[-1]) for value, grid in zip(voltages, (table.vgs, table.vds, table.vsb))]
+    inside = np.all([value == kept for value, kept in zip(voltages, held)], axis=0)
+    assert np.shape(current) == np.shape(valid) == shape
+    assert np.array_equal(valid, inside)
+    assert np.array_equal(current, table.current("tt", 27.0, 2.0, *held))
+
+
+@pytest.mark.parametrize("vds", [None, 0.4])
+def test_gate_voltage_of_one_current_matches_the_array_bisection(tables, vds):
+    table = tables[NFET]
+    currents = np.array([3e-8, 4e-7, 2e-6])
+    gates = table.gate_voltage("ss", 27.0, 1.5, currents, vds)
+    for current, gate in zip(currents, gates):
+        single = table.gate_voltage("ss", 27.0, 1.5, float(current), vds)
+        assert isinstance(single, np.float64) and single == gate
+        assert np.array_equal(table.gate_voltage("ss", 27.0, 1.5, np.array([current]), vds), [gate])
+
+
 # second simulation
 
 @pytest.fixture(scope="module")

@@ -32,6 +32,22 @@ def every(gm):
     return np.ones(gm.shape, dtype=bool)
 
 
+# device current
+
+@pytest.mark.parametrize("shape", [(), (1,), (3,)])
+def test_device_current_off_the_table_is_nought_and_invalid(tables, shape):
+    nfet = tables[devices.MODELS[0]]
+    vgs, vsb = np.full(shape, 0.6), np.full(shape, 0.1)
+    current, valid = transconductor._device_current(nfet, "tt", 27.0, 1.0, vgs, np.full(shape, 0.3), vsb)
+    assert np.shape(current) == np.shape(valid) == shape and np.all(valid)
+    assert np.array_equal(current, nfet.current("tt", 27.0, 1.0, vgs, np.full(shape, 0.3), vsb))
+    beyond = np.full(shape, nfet.vds[-1] + 1e-6)
+    current, valid = transconductor._device_current(nfet, "tt", 27.0, 1.0, vgs, beyond, vsb)
+    assert np.shape(current) == np.shape(valid) == shape and not np.any(valid) and not np.any(current)
+    with pytest.raises(devices.TableError):
+        transconductor._device_current(nfet, "tt", 27.0, 1.0, vgs, np.full(shape, math.nan), vsb)
+
+
 # window edges
 
 def test_window_finds_both_edges():

@@ -1,5 +1,5 @@
 import math
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, field, fields, replace
 
 import numpy as np
 
@@ -179,29 +179,33 @@ def gate_voltage(model, corner, temperature, length, current, vds=None, vsb=0.0,
     """Gate voltage of one finger carrying `current` (arrays broadcast), read off the table's gate grid in the
     logarithm of the current; with vds None the finger is a diode. Outside the table it raises TableError, or with
     `clip` gives the gate voltage at the table's edge."""
-    current, vsb = np.broadcast_arrays(np.asarray(current, dtype=float), np.asarray(vsb, dtype=float))
+    current, vsb = np.asarray(current, dtype=float), np.asarray(vsb, dtype=float)
+    shape = np.broadcast(current, vsb).shape
     grid = model.vgs[1:]
-    if vds is None:
-        drain = np.broadcast_to(grid, current.shape + grid.shape)
+    if vsb.ndim:
+        vsb = np.minimum(np.maximum(vsb, model.vsb[0]), model.vsb[-1])[..., None]
     else:
-        drain = np.broadcast_to(np.clip(np.asarray(vds, dtype=float), model.vds[0], model.vds[-1])[..., None],
-                                current.shape + grid.shape)
-    drain = np.maximum(drain, model.vds[0])
-    log_current = np.log(model.current(corner, temperature, length, np.broadcast_to(grid, drain.shape), drain,
-                                       np.broadcast_to(np.clip(vsb, model.vsb[0], model.vsb[-1])[..., None],
-                                                       drain.shape)))
+        vsb = min(max(vsb.item(), model.vsb[0]), model.vsb[-1])
+    if vds is not None:
+        vds = np.minimum(np.maximum(vds, model.vds[0]), model.vds[-1])[..., None]
+    log_current = np.log(model.sweep(corner, temperature, length, vds, vsb)[..., 1:])
     target = np.log(current)[..., None]
+    first, last = log_current[..., :1], log_current[..., -1:]
     if clip:
-        target = np.clip(target, log_current[..., :1], log_current[..., -1:])
-    if np.any(target < log_current[..., :1]) or np.any(target > log_current[..., -1:]):
+        target = np.minimum(np.maximum(target, first), last)
+    if ((target < first) | (target > last)).any():
         raise devices.TableError("current", f"a current per finger is outside the {model.name} table at {corner}, "
                                  f"{temperature:g} C, L = {length:g} um")
-    above = np.argmax(log_current >= target, axis=-1)
-    above = np.maximum(above, 1)
-    low = np.take_along_axis(log_current, (above - 1)[..., None], -1)[..., 0]
-    high = np.take_along_axis(log_current, above[..., None], -1)[..., 0]
-    fraction = (target[..., 0] - low) / np.maximum(high - low, 1e-30)
-    return grid[above - 1] + fraction * (grid[above] - grid[above - 1])
+    if log_current.shape[:-1] != shape:
+        log_current = np.broadcast_to(log_current, shape + grid.shape)
+    if target.shape[:-1] != shape:
+        target = np.broadcast_to(target, shape + (1,))
+    rows = log_current.reshape(-1, len(grid))
+    above = np.maximum((rows >= target.reshape(-1, 1)).argmax(axis=-1), 1)
+    every = np.arange(len(above))
+    low, high = rows[every, above - 1], rows[every, above]
+    fraction = (target.reshape(-1) - low) / np.maximum(high - low, 1e-30)
+    return (grid[above - 1] + fraction * (grid[above] - grid[above - 1])).reshape(shape)
 
 
 def solve_core(tables, parts, resistance, corner, temperature, vdd, offsets=None):
@@ -313,10 +317,14 @@ def divided_vcm(sizes, vdd):
 def operate(tables, passives, sizes, cells, codes, corner, temperature, vcm, vdd):
     """gm of each OTA through the bias at each of `codes`, with the core, the reference current and its drain
     voltage, and the tail voltage of each OTA."""
-    resistance = np.array([string_resistance(tables, passives, sizes, int(code), corner, temperature, vdd)
-                           for code in np.atleast_1d(codes)])
-    return _through(tables, sizes.parts, cells, resistance, CORNERS[corner][0], temperature, vcm, vdd,
-                    divided_vcm(sizes, vdd))
+    return _through(tables, sizes.parts, cells, _string_resistances(tables, passives, sizes, codes, corner,
+                                                                    temperature, vdd),
+                    CORNERS[corner][0], temperature, vcm, vdd, divided_vcm(sizes, vdd))
+
+
+def _string_resistances(tables, passives, sizes, codes, corner, temperature, vdd):
+    return np.array([string_resistance(tables, passives, sizes, int(code), corner, temperature, vdd)
+                     for code in np.atleast_1d(codes)])
 
 
 # devices whose threshold mismatch moves f0 before the trim, by cell, with the part that sizes each. The input
@@ -430,15 +438,25 @@ def _ideal_gm(tables, parts, cells, resistance, corner, temperature, vcm, vdd, v
 
 
 def _resistance_for(tables, parts, cells, gm, corner, temperature, vcm, vdd, vce):
-    """The core resistance that gives OTA1 the transconductance gm: gm goes nearly as 1/R, so a few steps in the
-    logarithm settle it."""
-    resistance = 1.15 / (gm / cells[0]["pair"].fingers * parts["core"].fingers)
+    """The core resistance that gives OTA1 the transconductance gm, or each gm of an array: gm goes nearly as 1/R,
+    so a few steps in the logarithm settle it."""
+    wanted = np.atleast_1d(gm).tolist()
+    resistance = [1.15 / (value / cells[0]["pair"].fingers * parts["core"].fingers) for value in wanted]
+    unsettled = list(range(len(wanted)))
     for _ in range(8):
-        value = float(_ideal_gm(tables, parts, cells, resistance, corner, temperature, vcm, vdd, vce)[0])
-        if abs(value / gm - 1) < 1e-5:
-            return resistance
-        resistance *= (value / gm) ** 1.08
-    raise SpecificationError("bias core", f"gm does not settle at {gm * 1e6:.4g} uS at {corner}, {temperature:g} C")
+        values = _ideal_gm(tables, parts, cells, [resistance[index] for index in unsettled], corner, temperature, vcm,
+                           vdd, vce).tolist()
+        remaining = []
+        for index, value in zip(unsettled, values):
+            # the step stays on plain numbers, since numpy's array power can differ from them in the last bit
+            if not abs(value / wanted[index] - 1) < 1e-5:
+                resistance[index] *= (value / wanted[index]) ** 1.08
+                remaining.append(index)
+        unsettled = remaining
+        if not unsettled:
+            return resistance[0] if np.ndim(gm) == 0 else np.array(resistance)
+    raise SpecificationError("bias core", f"gm does not settle at {wanted[unsettled[0]] * 1e6:.4g} uS at {corner}, "
+                             f"{temperature:g} C")
 
 
 def _parts(tables, cells, ratio, mirror_length, level_fingers):
@@ -471,16 +489,45 @@ def passive_factor(passives, corner, temperature):
 def _headroom(tables, passives, parts, resistance, vdd):
     """The least drain voltage of the core devices and the least room of their cascodes over the corners and
     temperatures, with the string's resistance moved by its passive corner and temperature."""
+    def solve(group):
+        moved = [resistance * passive_factor(passives, corner, temperature) for corner, temperature in group]
+        core = solve_core(tables, parts, moved, CORNERS[group[0][0]][0], group[0][1], vdd)
+        return [(float(core.drain_v[index]), float(core.gate_v[index] - core.drain_v[index]),
+                 float(core.diode_v[index] - (core.drain_v[index] + core.current[index] * moved[index])))
+                for index in range(len(group))]
+
+    solved = _grouped(solve, _sign_off(), _process)
     worst_drain, worst_room = math.inf, math.inf
     for corner in CORNERS:
         for temperature in TEMPERATURES_C:
-            moved = resistance * passive_factor(passives, corner, temperature)
-            core = solve_core(tables, parts, moved, CORNERS[corner][0], temperature, vdd)
-            source = core.current[0] * moved
-            worst_drain = min(worst_drain, float(core.drain_v[0]))
-            worst_room = min(worst_room, float(core.gate_v[0] - core.drain_v[0]),
-                             float(core.diode_v[0] - (core.drain_v[0] + source)))
+            drain, cascode_room, diode_room = solved[corner, temperature]
+            worst_drain = min(worst_drain, drain)
+            worst_room = min(worst_room, cascode_room, diode_room)
     return worst_drain, worst_room
+
+
+def _sign_off():
+    return [(corner, temperature) for corner in CORNERS for temperature in TEMPERATURES_C]
+
+
+def _process(item):
+    corner, temperature = item
+    return CORNERS[corner][0], temperature
+
+
+def _grouped(solve, items, key):
+    """solve(group) once for each group of items with the same key, such as the sign-off corners that share a
+    process corner and temperature and so read the same tables, as a dict by item. Where a group fails, the items
+    are solved one at a time in order, so that the error is the one that the first failing item gives alone."""
+    groups = {}
+    for item in items:
+        groups.setdefault(key(item), []).append(item)
+    try:
+        return {item: result for group in groups.values() for item, result in zip(group, solve(group))}
+    except SpecificationError:
+        for item in items:
+            solve([item])
+        raise
 
 
 def design(transconductors, vdd, tables=None, passives=None, budget=Budget()):
@@ -553,13 +600,19 @@ def _span(tables, passives, parts, cells, wanted, sigma, vcm, vdd, vce, budget):
     """The drawn string, at the nominal passive corner and 27 C, that the codes at the range's spare ends must
     reach: the greatest and the least over the corners of the resistance that gives each corner its gm, for a part
     whose f0 lies the budget's sigmas low or high."""
+    def solve(group):
+        moved = np.array([wanted[corner] * math.exp(sign * budget.spread_sigmas * sigma) for corner, sign in group])
+        # plain numbers, as the sizes round them with round() and not numpy's rounding
+        return np.asarray(_resistance_for(tables, parts, cells, moved, CORNERS[group[0][0]][0], NOMINAL[1], vcm, vdd,
+                                          vce)).tolist()
+
+    solved = _grouped(solve, [(corner, sign) for corner in wanted for sign in (-1, 1)],
+                      lambda item: CORNERS[item[0]][0])
     highest, lowest = 0.0, math.inf
-    for corner, gm in wanted.items():
+    for corner in wanted:
         factor = passive_factor(passives, corner, NOMINAL[1])
         for sign in (-1, 1):
-            moved = gm * math.exp(sign * budget.spread_sigmas * sigma)
-            drawn = _resistance_for(tables, parts, cells, moved, CORNERS[corner][0], NOMINAL[1], vcm, vdd,
-                                    vce) / factor
+            drawn = solved[corner, sign] / factor
             highest, lowest = max(highest, drawn), min(lowest, drawn)
     return highest, lowest
 
@@ -627,10 +680,22 @@ def _trimmed(tables, passives, cells, parts, ratio, resistance, vcm, vdd, vce, u
 def _predict(tables, passives, sizes, cells, vcm, vdd, ladder=True):
     figures, drift, ladders = {}, {}, {}
     codes = np.arange(CODES) if ladder else np.array([0, sizes.nominal_code, CODES - 1])
+
+    def solve(group):
+        resistance = np.concatenate([_string_resistances(tables, passives, sizes, codes, corner, temperature, vdd)
+                                     for corner, temperature in group])
+        core, current, reference_vds, gms, tails = _through(tables, sizes.parts, cells, resistance,
+                                                            CORNERS[group[0][0]][0], group[0][1], vcm, vdd,
+                                                            divided_vcm(sizes, vdd))
+        windows = [slice(index * len(codes), (index + 1) * len(codes)) for index in range(len(group))]
+        return [(Core(**{item.name: getattr(core, item.name)[window] for item in fields(Core)}), current[window],
+                 reference_vds[window], [gm[window] for gm in gms], [tail[window] for tail in tails])
+                for window in windows]
+
+    solved = _grouped(solve, _sign_off(), _process)
     for corner in CORNERS:
         for temperature in TEMPERATURES_C:
-            core, current, reference_vds, gms, tails = operate(tables, passives, sizes, cells, codes, corner,
-                                                               temperature, vcm, vdd)
+            core, current, reference_vds, gms, tails = solved[corner, temperature]
             gm = gms[0]
             ladders[corner, temperature] = gm
             steps = gm[1:] / gm[:-1] - 1 if ladder else np.array([np.nan])

@@ -1,6 +1,8 @@
 import io
 import lzma
+import math
 import zipfile
+from bisect import bisect_right
 from dataclasses import dataclass
 from functools import cache
 from pathlib import Path
@@ -23,6 +25,7 @@ SHARED = ("corners", "temperatures_c", "lengths_um", "vgs_v", "vds_v", "saturati
 THRESHOLD_MISMATCH_V_UM = {"nfet_01v8_lvt": 5.456e-3, "pfet_01v8_lvt": 1.089e-2}
 BOLTZMANN = 1.380649e-23
 ZERO_CELSIUS = 273.15
+SCALARS = (float, int, np.float64)
 
 
 class TableError(SpecificationError):
@@ -98,8 +101,24 @@ class Model:
         for axis, values in (("vgs", self.vgs), ("vds", self.vds), ("vsb", self.vsb)):
             if len(values) > 1 and not np.all(np.diff(values) > 0):
                 raise TableError(f"{name}.{axis}", f"is not increasing in {source}")
+        self._axes = tuple(_Axis(label, grid) for label, grid in (("vsb", self.vsb), ("vds", self.vds),
+                                                                 ("vgs", self.vgs)))
+        self._places = {}
+        self._cells = {}
+        self._diodes = {}
 
     def _where(self, corner, temperature_c, length_um):
+        key = (corner, temperature_c, length_um)
+        try:
+            return self._places[key]
+        except KeyError:
+            where = self._find(corner, temperature_c, length_um)
+        except TypeError:
+            return self._find(corner, temperature_c, length_um)
+        self._places[key] = where
+        return where
+
+    def _find(self, corner, temperature_c, length_um):
         if corner not in self.corners:
             raise TableError("corner", f"{corner!r} is not one of {', '.join(self.corners)} in the {self.name} table")
         temperatures = [index for index, value in enumerate(self.temperatures_c) if abs(value - temperature_c) < 1e-9]
@@ -123,15 +142,106 @@ class Model:
         """Drain current of one finger, as in point() alone."""
         return self._interpolate(corner, temperature_c, length_um, vgs, vds, vsb, ("id",))["id"]
 
+    def current_within(self, corner, temperature_c, length_um, vgs, vds, vsb=0.0):
+        """Drain current of one finger with each voltage held to the table's range, and whether all three lay in
+        the range already; a NaN does not."""
+        values = [np.asarray(value, dtype=float) for value in (vgs, vds, vsb)]
+        shape = np.broadcast(*values).shape
+        axes = self._axes[::-1]
+        if math.prod(shape) == 1:
+            plain = [value.item() for value in values]
+            held = [min(max(value, axis.points[0]), axis.points[-1]) for value, axis in zip(plain, axes)]
+            valid = all(value == kept for value, kept in zip(plain, held))
+            current = self.current(corner, temperature_c, length_um, *held)
+            return (np.full(shape, current), np.full(shape, valid)) if shape else (current, np.bool_(valid))
+        held = [np.minimum(np.maximum(value, axis.grid[0]), axis.grid[-1]) for value, axis in zip(values, axes)]
+        valid = (held[0] == values[0]) & (held[1] == values[1]) & (held[2] == values[2])
+        return self.current(corner, temperature_c, length_um, *held), valid
+
+    def sweep(self, corner, temperature_c, length_um, vds=None, vsb=0.0):
+        """Drain current of one finger at every gate voltage of the grid, which is the last axis of the result; vds
+        and vsb broadcast against it. With vds None the finger is a diode, its drain on its gate but not below the
+        drain grid. Each value equals current() at that gate voltage."""
+        where = self._where(corner, temperature_c, length_um)
+        # the diodes of the bias have their source on the body and are read many times, so they are kept
+        diode = vds is None and type(vsb) in SCALARS and vsb == 0
+        if diode and where in self._diodes:
+            return self._diodes[where]
+        vsb_axis, vds_axis, vgs_axis = self._axes
+        (i, fi), (j, fj) = (vsb_axis.place(vsb, self.name),
+                            vds_axis.place(np.maximum(self.vgs, self.vds[0]) if vds is None else vds, self.name))
+        # a gate voltage on the grid weighs its own column by exactly 1 and the next by 0, so the four drain and
+        # body corners alone make up each value
+        flat = (i * (len(vds_axis.grid) - 1) + j) * len(vgs_axis.grid) + vgs_axis.columns
+        wi, wj = (1 - fi, fi), (1 - fj, fj)
+        rows = self._row_table(where)
+        total = (wi[0] * wj[0]) * rows[0].take(flat)
+        for row, weight in zip(rows[1:], (wi[0] * wj[1], wi[1] * wj[0], wi[1] * wj[1])):
+            total += weight * row.take(flat)
+        swept = np.exp(total)
+        if diode:
+            swept.flags.writeable = False
+            self._diodes[where] = swept
+        return swept
+
     def _interpolate(self, corner, temperature_c, length_um, vgs, vds, vsb, quantities):
         where = self._where(corner, temperature_c, length_um)
-        vgs, vds, vsb = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (vgs, vds, vsb)))
-        axes = []
-        for label, grid, values in (("vsb", self.vsb, vsb), ("vds", self.vds, vds), ("vgs", self.vgs, vgs)):
-            if np.any(~np.isfinite(values)) or np.any(values < grid[0] - 1e-9) or np.any(values > grid[-1] + 1e-9):
-                raise TableError(label, f"{label} outside {grid[0]:g} to {grid[-1]:g} V in the {self.name} table")
-            axes.append(_bracket(grid, values))
-        return {quantity: np.exp(_trilinear(self._log[quantity][where], axes)) for quantity in quantities}
+        if type(vgs) in SCALARS and type(vds) in SCALARS and type(vsb) in SCALARS:
+            return self._interpolate_scalar(where, float(vgs), float(vds), float(vsb), quantities)
+        values = tuple(np.asarray(value, dtype=float) for value in (vsb, vds, vgs))
+        shape = np.broadcast(*values).shape
+        size = math.prod(shape)
+        if size == 0:
+            return {quantity: np.empty(shape) for quantity in quantities}
+        if size == 1:
+            found = self._interpolate_scalar(where, *(value.item() for value in values[::-1]), quantities)
+            return found if not shape else {quantity: np.full(shape, value) for quantity, value in found.items()}
+        (i, fi), (j, fj), (k, fk) = (axis.place(value, self.name) for axis, value in zip(self._axes, values))
+        _, vds_axis, vgs_axis = self._axes
+        cell = (i * (len(vds_axis.grid) - 1) + j) * (len(vgs_axis.grid) - 1) + k
+        # Each corner weighs (wi wj) wk, vgs fastest, and the corners add in this order in every path, so that a
+        # number, a single element and an array read the same to the last bit.
+        rank = len(shape)
+        weights = ((_pair(fi, rank)[:, None, None] * _pair(fj, rank)[None, :, None])
+                   * _pair(fk, rank)[None, None, :]).reshape((8,) + shape)
+        result = {}
+        for quantity in quantities:
+            terms = weights * self._cell_table(where, quantity).take(cell, axis=1)
+            total = terms[0] + terms[1]
+            for corner_index in range(2, 8):
+                total += terms[corner_index]
+            result[quantity] = np.exp(total)
+        return result
+
+    def _interpolate_scalar(self, where, vgs, vds, vsb, quantities):
+        (i, fi), (j, fj), (k, fk) = (axis.place_scalar(value, self.name)
+                                     for axis, value in zip(self._axes, (vsb, vds, vgs)))
+        _, vds_axis, vgs_axis = self._axes
+        cell = (i * (len(vds_axis.grid) - 1) + j) * (len(vgs_axis.grid) - 1) + k
+        weights = [wi * wj * wk for wi in (1 - fi, fi) for wj in (1 - fj, fj) for wk in (1 - fk, fk)]
+        result = {}
+        for quantity in quantities:
+            corners = self._cell_table(where, quantity)[:, cell].tolist()
+            total = weights[0] * corners[0]
+            for weight, value in zip(weights[1:], corners[1:]):
+                total += weight * value
+            result[quantity] = np.exp(total)
+        return result
+
+    def _row_table(self, where):
+        """The four drain and body corners of each cell of the current's cube, one row a corner, with whole runs
+        along the gate grid."""
+        key = (where, "rows")
+        if key not in self._cells:
+            self._cells[key] = _corners(self._log["id"][where], (slice(None),))
+        return self._cells[key]
+
+    def _cell_table(self, where, quantity):
+        """The eight corners of each cell of one cube, one row a corner and one column a cell."""
+        key = (where, quantity)
+        if key not in self._cells:
+            self._cells[key] = _corners(self._log[quantity][where], (slice(0, -1), slice(1, None)))
+        return self._cells[key]
 
     def saturation_range(self, corner, temperature_c, length_um):
         """Least and greatest current per finger that saturation() reads."""
@@ -171,22 +281,51 @@ class Model:
         if vds is not None and (np.any(~np.isfinite(vds)) or np.any(np.asarray(vds) < self.vds[0] - 1e-9)
                                 or np.any(np.asarray(vds) > self.vds[-1] + 1e-9)):
             raise TableError("vds", f"vds outside {self.vds[0]:g} to {self.vds[-1]:g} V in the {self.name} table")
+        if current.size == 1 and (vds is None or np.size(vds) == 1):
+            gate = self._single_gate_voltage(corner, temperature_c, length_um, current.item(),
+                                             None if vds is None else np.asarray(vds, dtype=float).item(), vsb)
+            return np.float64(gate) if current.ndim == 0 else np.full(current.shape, gate)
         low = np.full(current.shape, self.vgs[0])
         high = np.full(current.shape, self.vgs[-1])
+        if vds is not None:
+            vds = np.clip(np.broadcast_to(vds, current.shape), self.vds[0], self.vds[-1])
 
         def carried(vgs):
-            drain = vgs if vds is None else np.broadcast_to(vds, vgs.shape)
-            return self.current(corner, temperature_c, length_um, vgs, np.clip(drain, self.vds[0], self.vds[-1]), vsb)
+            drain = np.clip(vgs, self.vds[0], self.vds[-1]) if vds is None else vds
+            return self.current(corner, temperature_c, length_um, vgs, drain, vsb)
 
         if np.any(carried(low) > current) or np.any(carried(high) < current):
-            raise TableError("current", f"{np.max(current):.3g} A per finger is outside the {self.name} table "
-                             f"at {corner}, {temperature_c:g} C, L = {length_um:g} um")
+            raise self._current_outside(corner, temperature_c, length_um, np.max(current))
         for _ in range(50):
             middle = 0.5 * (low + high)
             above = carried(middle) > current
             high = np.where(above, middle, high)
             low = np.where(above, low, middle)
         return 0.5 * (low + high)
+
+    def _single_gate_voltage(self, corner, temperature_c, length_um, current, vds, vsb):
+        # the bisection of gate_voltage on plain numbers, which saves the array overhead of each of its 52 lookups
+        floor, ceiling = float(self.vds[0]), float(self.vds[-1])
+        drain = None if vds is None else min(max(vds, floor), ceiling)
+
+        def carried(vgs):
+            return self.current(corner, temperature_c, length_um, vgs,
+                                min(max(vgs, floor), ceiling) if drain is None else drain, vsb)
+
+        low, high = float(self.vgs[0]), float(self.vgs[-1])
+        if carried(low) > current or carried(high) < current:
+            raise self._current_outside(corner, temperature_c, length_um, current)
+        for _ in range(50):
+            middle = 0.5 * (low + high)
+            if carried(middle) > current:
+                high = middle
+            else:
+                low = middle
+        return 0.5 * (low + high)
+
+    def _current_outside(self, corner, temperature_c, length_um, current):
+        return TableError("current", f"{current:.3g} A per finger is outside the {self.name} table at {corner}, "
+                          f"{temperature_c:g} C, L = {length_um:g} um")
 
 
 def _table(arrays, name, quantity, shape, source):
@@ -208,23 +347,72 @@ def _positive(value, quantity, source):
     return number
 
 
-def _bracket(grid, values):
-    if len(grid) == 1:
-        return np.zeros(values.shape, dtype=int), np.zeros(values.shape)
-    index = np.clip(np.searchsorted(grid, values, side="right") - 1, 0, len(grid) - 2)
-    fraction = (values - grid[index]) / (grid[index + 1] - grid[index])
-    return index, np.clip(fraction, 0.0, 1.0)
+def _corners(cube, gate_edges):
+    """The corners of every cell of a (vsb, vds, vgs) cube, in the order (vsb, vds, vgs) with vgs fastest, one row a
+    corner. A cube with one body voltage takes that layer as its upper one too."""
+    upper = cube[np.minimum(np.arange(cube.shape[0]) + 1, cube.shape[0] - 1)]
+    edges = (slice(0, -1), slice(1, None))
+    return np.stack([layer[:, drain, gate].ravel() for layer in (cube, upper) for drain in edges
+                     for gate in gate_edges])
 
 
-def _trilinear(cube, axes):
-    (i, fi), (j, fj), (k, fk) = axes
-    i1 = np.minimum(i + 1, cube.shape[0] - 1)
-    total = 0.0
-    for ii, wi in ((i, 1 - fi), (i1, fi)):
-        for jj, wj in ((j, 1 - fj), (j + 1, fj)):
-            for kk, wk in ((k, 1 - fk), (k + 1, fk)):
-                total = total + wi * wj * wk * cube[ii, jj, kk]
-    return total
+class _Axis:
+    """One voltage axis of the tables, with its steps and bounds worked out once."""
+
+    def __init__(self, label, grid):
+        self.label = label
+        self.grid = grid
+        self.points = grid.tolist()
+        self.inner_points = self.points[1:-1]
+        self.steps = np.diff(grid)
+        self.step_list = self.steps.tolist()
+        self.columns = np.arange(len(grid))
+        self.inner = grid[1:-1]
+        self.low = float(grid[0] - 1e-9)
+        self.high = float(grid[-1] + 1e-9)
+        self.single = len(grid) == 1
+
+    def _outside(self, name):
+        return TableError(self.label, f"{self.label} outside {self.grid[0]:g} to {self.grid[-1]:g} V in the {name} "
+                                      "table")
+
+    def place(self, values, name):
+        """The cell below each value and the fraction of the way across it, as numbers for a single value; a value
+        that is not a number or lies outside the grid raises TableError."""
+        if type(values) in SCALARS:
+            return self.place_scalar(float(values), name)
+        values = np.asarray(values, dtype=float)
+        if values.ndim == 0:
+            return self.place_scalar(values.item(), name)
+        if not (values.min() >= self.low and values.max() <= self.high):
+            raise self._outside(name)
+        if self.single:
+            return np.zeros(values.shape, dtype=int), np.zeros(values.shape)
+        # counting the inner points at or below a value gives its cell, the end cells taking the values beyond
+        index = self.inner.searchsorted(values, "right")
+        fraction = (values - self.grid[index]) / self.steps[index]
+        return index, np.minimum(np.maximum(fraction, 0.0), 1.0)
+
+    def place_scalar(self, value, name):
+        if not self.low <= value <= self.high:
+            raise self._outside(name)
+        if self.single:
+            return 0, 0.0
+        index = bisect_right(self.inner_points, value)
+        fraction = (value - self.points[index]) / self.step_list[index]
+        return index, min(max(fraction, 0.0), 1.0)
+
+
+FLIP = np.array([-1.0, 1.0])
+KEEP = np.array([1.0, 0.0])
+
+
+def _pair(fraction, rank):
+    """1 - f and f on a new first axis, ahead of f with its axes made up to rank."""
+    fraction = np.asarray(fraction)
+    fraction = fraction.reshape((1,) * (rank - fraction.ndim) + fraction.shape)
+    # -f + 1 is 1 - f to the last bit
+    return np.multiply.outer(FLIP, fraction) + KEEP.reshape((2,) + (1,) * rank)
 
 
 @dataclass(frozen=True)

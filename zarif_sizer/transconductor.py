@@ -93,12 +93,7 @@ class Design:
 
 def _device_current(model, corner, temperature, length, vgs, vds, vsb):
     """Current of one finger; points outside the table carry no current and are marked invalid."""
-    vgs, vds, vsb = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (vgs, vds, vsb)))
-    valid = ((vgs >= model.vgs[0]) & (vgs <= model.vgs[-1]) & (vds >= model.vds[0]) & (vds <= model.vds[-1])
-             & (vsb >= model.vsb[0]) & (vsb <= model.vsb[-1]))
-    current = model.current(corner, temperature, length,
-                            np.clip(vgs, model.vgs[0], model.vgs[-1]), np.clip(vds, model.vds[0], model.vds[-1]),
-                            np.clip(vsb, model.vsb[0], model.vsb[-1]))
+    current, valid = model.current_within(corner, temperature, length, vgs, vds, vsb)
     return np.where(valid, current, 0.0), valid
 
 

@@ -8,7 +8,7 @@ On a fresh machine these two commands do all set-up.
 
 | command | what it does |
 |---|---|
-| `make` | makes the virtual environment `.venv`, installs the package and runs the main job on the default specification `specs/gmc_lpf.toml`: it sizes the section, both transconductors, the bias core and the two capacitor arrays from the device tables, predicts the block's figures after the factory trim, and writes the sizes, the predicted figures and the report `gmc_lpf.md` into `build/sized/` (about 160 s) |
+| `make` | makes the virtual environment `.venv`, installs the package and runs the main job on the default specification `specs/gmc_lpf.toml`: it sizes the section, both transconductors, the bias core and the two capacitor arrays from the device tables, predicts the block's figures after the factory trim, and writes the sizes, the predicted figures and the report `gmc_lpf.md` into `build/sized/` (under 10 s, as `make bench` gives) |
 | `make test` | makes the environment and the schematic netlists, then runs the tests with pytest |
 
 Further targets build the views and judge them.
@@ -16,6 +16,7 @@ Further targets build the views and judge them.
 | target | output |
 |---|---|
 | `make sizes` | runs the main job and copies its sizes and predicted figures into `design/`, where the schematics and the layout are made from |
+| `make bench` | runs the main job five times on one core and prints the median wall time, 7.33 s in the run of 25 December 2026 at 17:53 UTC |
 | `make tables` | characterises the kit's devices with ngspice into the device tables in `zarif_sizer/tables/` (about 20 s on 8 cores) |
 | `make schematics` | rewrites the committed schematics and symbols in `schematics/` from `design/gmc_lpf.sizes.toml` |
 | `make netlists` | SPICE netlists of the schematics in `build/netlist/`, written by xschem |
@@ -42,3 +43,4 @@ The flow needs ngspice, xschem, Magic, KLayout's Python module and the sky130A p
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | the synthesis method, the device tables, the transconductor notes, the constant-gm bias notes, the notes of the lowpass block and the design review table |
 | `tests/` | unit tests, their cases and the planted faults |
+| `benchmarks/` | the timing of the main job behind `make bench` |
