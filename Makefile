@@ -12,7 +12,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 SCHEMATICS := $(CELLS:%=schematics/%.sch)
 
-.PHONY: all size sizes bench tables build/tables test venv schematics build/schematics netlists layout views signoff clean pdk
+.PHONY: all size sizes bench tables build/tables test venv schematics build/schematics netlists layout views signoff compare clean pdk
 
 all: size
 
@@ -75,6 +75,10 @@ views: build/schematics build/tables netlists layout
 
 signoff: views
 	signoff run signoff/gmc_lpf.toml
+
+# the committed prediction against the last sign-off run in build/signoff
+compare: venv
+	$(RUN) -m zarif_sizer.cli compare
 
 clean:
 	rm -rf build

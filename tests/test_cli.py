@@ -81,7 +81,7 @@ def table_count(text):
 
 
 def test_report_tables_keep_their_columns(sized):
-    assert table_count((sized / "gmc_lpf.md").read_text()) == 9
+    assert table_count((sized / "gmc_lpf.md").read_text()) == 10
 
 
 def test_garbled_specification_writes_nothing(tmp_path, capsys):

@@ -127,7 +127,7 @@ def swapped(design, core):
 def test_width_swap_doubles_q_and_keeps_f0(designed, core, predicted, specification, tables, passives):
     design, through = swapped(designed, core)
     figures = predict.filter_figures(design, through, predicted.capacitors, F0, specification.load_f, tables,
-                                     passives, specification.test_hz, specification.test_peak_v)
+                                     passives, specification.test_hz, specification.test_peak_v, specification.vdd_v)
     before, after = predicted.figures[NOMINAL], figures[NOMINAL]
     assert before.q == pytest.approx(1 / math.sqrt(2), rel=0.01)
     # about √2 and 1.41 MHz; the pair-only swap of R5 gave Q 0.95 and 1.21 to 1.25 MHz
@@ -346,7 +346,7 @@ def test_predicted_hd3_uses_each_pairs_gm_over_id(predicted, designed):
     assert one.pair_gm_over_id == pytest.approx(two.pair_gm_over_id, rel=1e-6)
     # the pairs sit at gm/Id near 24, a span of about 83 mV
     assert 2 / one.pair_gm_over_id == pytest.approx(0.083, rel=0.05)
-    assert -75 < predicted.figures[NOMINAL].hd3_db < -60
+    assert -75 < predicted.figures[NOMINAL].hd3_pair_db < -60
 
 
 def test_predicted_noise_is_thermal_and_flicker(predicted, designed, passives):

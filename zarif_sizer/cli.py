@@ -2,7 +2,9 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import bias as bias_core, emit, predict, transconductor
+import tomllib
+
+from . import area, bias as bias_core, compare, emit, predict, transconductor
 from .amplitude import check_band, check_test_signal, max_input_amplitude, node_windows, peak_magnitude, window_bound
 from .errors import SpecificationError, require_positive
 from .prototype import APPROXIMATIONS, COEFFICIENTS, KINDS, Biquad, design
@@ -100,13 +102,16 @@ def size(specification_path, out_dir):
     lines += _bias_lines(bias)
     lines += _filter_lines(prediction, spec.load_f)
 
+    sizes = emit.sizes_text(design, specification_path, bias.sizes, capacitors=prediction.capacitors)
+    areas = area.estimate(emit.parse_sizes(tomllib.loads(sizes), "the sized design"))
+    lines += _area_lines(areas)
+
     out = Path(out_dir)
     out.mkdir(parents=True, exist_ok=True)
-    written = {f"{spec.name}.sizes.toml": emit.sizes_text(design, specification_path, bias.sizes,
-                                                          capacitors=prediction.capacitors),
+    written = {f"{spec.name}.sizes.toml": sizes,
                f"{spec.name}.predicted.toml": emit.predicted_text(design, specification_path, transconductor.CORNERS,
                                                                   transconductor.TEMPERATURES_C, bias,
-                                                                  bias_core.CORNERS, prediction),
+                                                                  bias_core.CORNERS, prediction, areas),
                f"{spec.name}.md": "\n".join(lines) + "\n"}
     for name, text in written.items():
         (out / name).write_text(text)
@@ -153,6 +158,14 @@ def _filter_lines(prediction, load_f):
         lines.append(f"| {corner}, {temperature:g} C | {item.trim_code} | {item.f90_hz / 1e3:.1f} | {item.q:.4f} "
                      f"| {item.f3db_hz / 1e3:.1f} | {item.passband_gain_db:.3f} | {item.supply_current_ua:.1f} "
                      f"| {item.hd3_db:.1f} | {item.noise_uvrms:.1f} |")
+    return lines
+
+
+def _area_lines(areas):
+    lines = ["", "Outlines as the placer draws them from these sizes:", "",
+             "| cell | width (um) | height (um) | area (um²) |", "|---|---|---|---|"]
+    lines += [f"| {cell} | {outline.width_um:.2f} | {outline.height_um:.2f} | {outline.area_um2:.0f} |"
+              for cell, outline in areas.items()]
     return lines
 
 
@@ -261,6 +274,10 @@ def main(argv=None):
     emitting = commands.add_parser("emit", help="write the schematics from the sizes")
     emitting.add_argument("sizes")
     emitting.add_argument("--schematics", default="schematics")
+    comparing = commands.add_parser("compare", help="compare the predicted figures with a sign-off run")
+    comparing.add_argument("--predicted", default=str(compare.PREDICTED))
+    comparing.add_argument("--run", default=str(compare.RUN), help="folder of the sign-off run")
+    comparing.add_argument("--pending", default=str(compare.PENDING))
     synthesis = commands.add_parser("synth", help="size one section and print its amplitude bound")
     synthesis.add_argument("section", choices=list(SECTIONS))
     synthesis.add_argument("--f0", type=float, help="natural frequency, or the corner of --prototype (Hz)")
@@ -279,6 +296,8 @@ def main(argv=None):
                            help="output current limit of every OTA (uA)")
     synthesis.add_argument("--band", type=float, nargs=2, metavar=("F1", "F2"), help="band (Hz), 0 to f0 if not given")
     args = parser.parse_args(argv)
+    if args.command == "compare":
+        return compare.main(args.predicted, args.run, args.pending)
     try:
         if args.command == "size":
             print(size(args.specification, args.out), end="")

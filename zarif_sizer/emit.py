@@ -68,7 +68,11 @@ class Sizes:
 
 
 def read_sizes(path):
-    raw = read_toml(path, "sizes file")
+    return parse_sizes(read_toml(path, "sizes file"), path)
+
+
+def parse_sizes(raw, path):
+    """Sizes from the parsed TOML of a sizes file; `path` names it in errors."""
     cells, gm_us = {}, {}
     for cell in OTA_CELLS:
         table = raw.get(cell)
@@ -587,7 +591,8 @@ BIAS_FIGURES = (
     ("tail_vds_v", 4), ("least_code_ratio", 4), ("greatest_code_ratio", 4), ("largest_step", 3), ("least_step", 3))
 
 
-def predicted_text(design, specification, corners, temperatures, bias=None, bias_corners=(), prediction=None):
+def predicted_text(design, specification, corners, temperatures, bias=None, bias_corners=(), prediction=None,
+                   areas=None):
     def row(values, digits):
         return "[" + ", ".join(_toml_number(value, digits) for value in values) + "]"
 
@@ -660,13 +665,28 @@ def predicted_text(design, specification, corners, temperatures, bias=None, bias
                   "# temperature. q is the gain at f90 over the DC gain, f-3dB is taken against the DC gain, the",
                   "# passband gain is at 10 kHz, and the supply counts the bias core with its feeds and both tails,",
                   "# all moved with the trimmed gm (the VCM divider is not counted). hd3_db is the third harmonic",
-                  "# at the test tone and peak on out, from the tanh of each pair in weak inversion, and noise_uvrms",
-                  "# the output noise from 1 kHz to 1 MHz, thermal and flicker.", ""]
+                  "# at the test tone and peak on out from each OTA's large-signal current in its inputs and output,",
+                  "# hd3_pair_db that of the tanh of each pair alone, and noise_uvrms the output noise from 1 kHz to",
+                  "# 1 MHz, thermal and flicker.", ""]
         for corner in bias_corners:
             lines.append(f"[filter.{corner}]")
             for name, digits in (("trim_code", 2), ("f90_hz", 6), ("q", 4), ("f3db_hz", 6), ("passband_gain_db", 3),
-                                 ("supply_current_ua", 4), ("hd3_db", 4), ("noise_uvrms", 4)):
+                                 ("supply_current_ua", 4), ("hd3_db", 4), ("hd3_pair_db", 4), ("noise_uvrms", 4)):
                 values = [getattr(prediction.figures[corner, temperature], name) for temperature in temperatures]
                 lines.append(f"{name} = {row(values, digits)}")
             lines.append("")
+        lines += ["# Each OTA as the ota bench runs it: its tail from bias_gm at the nominal code and its output held",
+                  "# at VCM. excess_phase_deg is the phase of gm at f0 from the mirror doublet and the pair's delay.", ""]
+        for cell in design.cells:
+            for corner in bias_corners:
+                lines.append(f"[{cell.name}.biased.{corner}]")
+                for name in ("gm_us", "gain_db", "excess_phase_deg"):
+                    values = [getattr(prediction.transconductors[cell.name, corner, temperature], name)
+                              for temperature in temperatures]
+                    lines.append(f"{name} = {row(values, 4)}")
+                lines.append("")
+    if areas is not None:
+        lines += ["# bounding box of each cell and of the block as the placer draws them from these sizes", "[area_um2]"]
+        lines += [f"{cell} = {_toml_number(outline.area_um2, 5)}" for cell, outline in areas.items()]
+        lines.append("")
     return "\n".join(lines)

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.optimize import brentq
 
-from . import bias as bias_core, devices
+from . import bias as bias_core, devices, distortion, transconductor
 from .emit import CAPACITOR_MODEL, CAPACITOR_SIDE_MAX_UM, CAPACITOR_SIDE_MIN_UM, CAPACITORS, Capacitor
 from .errors import SpecificationError, require_finite, require_positive
 
@@ -69,6 +69,17 @@ class Figures:
     supply_current_ua: float
     hd3_db: float
     noise_uvrms: float
+    hd3_pair_db: float
+
+
+@dataclass(frozen=True)
+class Biased:
+    """One OTA as the ota bench runs it: its tail from bias_gm at the nominal code, its output held at VCM, the
+    excess phase of gm at f0."""
+
+    gm_us: float
+    gain_db: float
+    excess_phase_deg: float
 
 
 @dataclass(frozen=True)
@@ -83,6 +94,7 @@ class Prediction:
     drawn_f: dict
     parasitics_f: dict
     figures: dict
+    transconductors: dict
 
     @property
     def f3db_residual(self):
@@ -292,13 +304,12 @@ def array(passives, capacitance, name):
 
 
 def drawn_network(design, bias, capacitors, load, tables, passives, corner, temperature, code):
-    """The network, the supply current and the pairs' spans of the filter with the drawn arrays at a corner,
-    temperature and code."""
+    """The network, the supply current and both OTAs of the filter with the drawn arrays at a corner, temperature
+    and code."""
     one, two = otas(design, bias, tables, corner, temperature, code)
     passive = bias_core.CORNERS[corner][1]
     c1, c2 = (array_capacitance(passives, capacitors[name], passive, temperature) for name in CAPACITORS)
-    return (network(one, two, c1, c2, load), supply_current(bias, corner, temperature, code, one, two),
-            (one.span_v, two.span_v))
+    return network(one, two, c1, c2, load), supply_current(bias, corner, temperature, code, one, two), (one, two)
 
 
 def output_noise(design, passives, corner, temperature):
@@ -311,8 +322,9 @@ def output_noise(design, passives, corner, temperature):
     return math.sqrt(thermal ** 2 / bias_core.capacitor_factor(passives, corner) + flicker ** 2)
 
 
-def filter_figures(design, bias, capacitors, f0_hz, load, tables, passives, tone_hz, peak_v):
-    """Figures by (corner, temperature): the factory trim picks its code at 27 C, which is then held."""
+def filter_figures(design, bias, capacitors, f0_hz, load, tables, passives, tone_hz, peak_v, vdd):
+    """Figures by (corner, temperature): the factory trim picks its code at 27 C, which is then held. HD3 counts
+    every OTA's large-signal current (distortion.third_harmonic), and hd3_pair_db the pairs' tanh alone."""
     def at(corner, temperature, code):
         return drawn_network(design, bias, capacitors, load, tables, passives, corner, temperature, code)
 
@@ -324,10 +336,12 @@ def filter_figures(design, bias, capacitors, f0_hz, load, tables, passives, tone
         except SpecificationError as error:
             raise SpecificationError(error.quantity, f"at {corner}: {error.reason}") from None
         for temperature in TEMPERATURES_C:
-            drawn, supply, spans = at(corner, temperature, code)
+            drawn, supply, both = at(corner, temperature, code)
+            hd3 = distortion.third_harmonic(design, both, drawn, tables, bias_core.CORNERS[corner][0], temperature,
+                                            vdd, tone_hz, peak_v)
             figures[corner, temperature] = Figures(
-                code, *measure(drawn, f0_hz), supply * 1e6, third_harmonic(drawn, spans, tone_hz, peak_v),
-                output_noise(design, passives, corner, temperature) * 1e6)
+                code, *measure(drawn, f0_hz), supply * 1e6, hd3, output_noise(design, passives, corner, temperature) * 1e6,
+                third_harmonic(drawn, [ota.span_v for ota in both], tone_hz, peak_v))
     return figures
 
 
@@ -356,6 +370,31 @@ def predistort(one, two, f0_hz, f3db_hz, c1_total, c2_total, load):
                              f"{found90:.6g} Hz and f-3dB {found3db:.6g} Hz against {f0_hz:.6g} and {f3db_hz:.6g} Hz")
 
 
+def biased(design, bias, tables, passives, f0_hz, vdd):
+    """Each OTA through the bias at the nominal code, by (cell, corner, temperature): the reference's finger
+    current and drain voltage from the bias solve, and the OTA solved on them."""
+    sizes = bias.sizes
+    cells = tuple(cell.parts for cell in design.cells)
+    found = {}
+    for corner in CORNERS:
+        process = bias_core.CORNERS[corner][0]
+        for temperature in TEMPERATURES_C:
+            _, current, drain, _, _ = bias_core.operate(tables, passives, sizes, cells, [sizes.nominal_code], corner,
+                                                        temperature, design.vcm_v, vdd)
+            finger = current / sizes.parts["reference"].fingers
+            for cell in design.cells:
+                point = transconductor.operate(tables, cell.parts, finger, process, temperature, [design.vcm_v], vdd,
+                                               reference_vds=drain)
+                if not point.valid[0]:
+                    raise SpecificationError(cell.name, f"does not solve through the bias at {corner}, "
+                                             f"{temperature:g} C")
+                found[cell.name, corner, temperature] = Biased(
+                    gm_us=float(point.gm[0] * 1e6), gain_db=float(20 * np.log10(point.gain[0])),
+                    excess_phase_deg=transconductor.excess_phase(f0_hz, float(point.pole_hz[0]),
+                                                                 float(point.transit_s[0])))
+    return found
+
+
 def predict(design, bias, specification, tables=None, passives=None):
     """Pre-distort C1 and C2 from the specification's totals, draw them as unit arrays, and predict the filter at
     every corner and temperature after the trim. Raises SpecificationError naming the quantity that cannot be met."""
@@ -377,4 +416,5 @@ def predict(design, bias, specification, tables=None, passives=None):
                       drawn_f={name: array_capacitance(passives, unit) for name, unit in capacitors.items()},
                       parasitics_f=parasitics(one, two),
                       figures=filter_figures(design, bias, capacitors, f0, specification.load_f, tables, passives,
-                                             specification.test_hz, specification.test_peak_v))
+                                             specification.test_hz, specification.test_peak_v, specification.vdd_v),
+                      transconductors=biased(design, bias, tables, passives, f0, specification.vdd_v))
