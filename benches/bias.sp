@@ -1,6 +1,6 @@
 * bias: core current, gm R of the core device, gm of both OTAs through bias_gm, the trim ladder and the tail ratio
 
-.param vcm=0.78 nominal_code=39 code=nominal_code
+.param vcm=0.795 nominal_code=39 code=nominal_code
 .csparam nominal={nominal_code}
 
 vdd vdd 0 {vdd}

@@ -1,6 +1,6 @@
 * hd3: harmonics of gmc_lpf at 200 mVpp on out and 100 kHz, trimmed at 27 C and measured at the run temperature
 
-.param vcm=0.78 nominal_code=39 code=nominal_code amplitude=0.1
+.param vcm=0.795 nominal_code=39 code=nominal_code amplitude=0.1
 
 vdd vdd 0 {vdd}
 * the previous stage: an ideal source at VCM, with ac 1 for the trim search and the gain at the tone

@@ -1,6 +1,6 @@
 * noise: output noise of gmc_lpf from 1 kHz to 1 MHz, trimmed at 27 C and measured at the run temperature
 
-.param vcm=0.78 nominal_code=39 code=nominal_code
+.param vcm=0.795 nominal_code=39 code=nominal_code
 
 vdd vdd 0 {vdd}
 * the previous stage: an ideal source at VCM, and the noise input of the analysis

@@ -1,6 +1,6 @@
 * op: supply current of gmc_lpf, trimmed at 27 C and measured at the run temperature
 
-.param vcm=0.78 nominal_code=39 code=nominal_code
+.param vcm=0.795 nominal_code=39 code=nominal_code
 
 vdd vdd 0 {vdd}
 * the previous stage: an ideal source at VCM, with ac 1 for the trim search

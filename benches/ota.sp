@@ -1,6 +1,6 @@
 * ota: transconductance, open-loop gain, excess phase and input noise of ota_gm1 and ota_gm2 at VCM
 
-.param vcm=0.78 nominal_code=39 code=nominal_code
+.param vcm=0.795 nominal_code=39 code=nominal_code
 
 vdd vdd 0 {vdd}
 vref cm 0 {vcm}

@@ -1,6 +1,9 @@
 * startup: core current of bias_gm after a supply ramp of 1 us and of 1 ms, against a copy that runs from a steady supply
 
 .param nominal_code=39 code=nominal_code fast=1u slow=1m
+* Gear integration, because the trapezoidal rule leaves the core's drain node of a started copy toggling by a few
+* microvolts from one step to the next, which reads as a core current 2.9 % above and below the steady copy's.
+.option method=gear
 
 .include trim_bits.sp
 
@@ -15,7 +18,7 @@ xbias vbn1 vbn2 trim5 trim4 trim3 trim2 trim1 trim0 supply 0 bias_gm
 x1 cm out1 out1 vbn1 supply 0 ota_gm1
 x2 cm out2 out2 vbn2 supply 0 ota_gm2
 rcm1 supply cm 1meg
-rcm2 cm 0 1.86meg
+rcm2 cm 0 1.963meg
 .ends
 xrun vddrun loaded
 xfast vddfast loaded
@@ -78,7 +81,7 @@ foreach copy run fast slow
   let excursion = -1
   let listed = 0
   let read = 0
-  foreach node d1 d2 d3 d4 d5 vce d7 d8 d9 d10 d11 d12 d13 d14 d15 d16
+  foreach node d1 vce d3 d4 d5
     * A node that ngspice cannot find keeps these marks, so it is counted as not read rather than as the last
     * node's value.
     let above = -1e30

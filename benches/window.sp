@@ -1,6 +1,6 @@
 * window: input common-mode window of ota_gm1 and ota_gm2 around VCM
 
-.param vcm=0.78 ifinger=0.4312u
+.param vcm=0.795 ifinger=0.4503u
 .csparam vcm_v={vcm}
 
 vdd vdd 0 {vdd}

@@ -71,14 +71,14 @@ def test_committed_cells_have_positive_areas(sizes):
 
 # growth
 
-# MP3 of level_feed shares a row with the pfet mirror, which stays narrower than the row of MP4 and MQ, so the
-# drawn bias keeps its outline when MP3 takes an eighth finger; that case is a known miss.
-LEVEL_FEED_MISS = pytest.mark.xfail(strict=True, reason="the row of level_feed is not the widest row of bias_gm")
+# The pair of ota_gm2, at eight fingers, sits in a row narrower than its tail's, so two more leave the outline as
+# it is; that case is a known miss.
+PAIR_MISS = pytest.mark.xfail(strict=True, reason="the row of ota_gm2's pair is not the widest row of the cell")
 
 
 @pytest.mark.parametrize("cell, part, added", [
-    ("ota_gm1", "tail", 1), ("ota_gm2", "tail", 2), ("ota_gm2", "pair", 2),
-    pytest.param(emit.BIAS_CELL, "level_feed", 1, marks=LEVEL_FEED_MISS), (emit.BIAS_CELL, "reference_feed", 1),
+    ("ota_gm1", "tail", 1), ("ota_gm2", "tail", 2), pytest.param("ota_gm2", "pair", 2, marks=PAIR_MISS),
+    (emit.BIAS_CELL, "level_feed", 1), (emit.BIAS_CELL, "reference_feed", 1),
 ])
 def test_added_finger_raises_area(sizes, cell, part, added):
     parts = sizes.bias.parts if cell == emit.BIAS_CELL else sizes.cells[cell]

@@ -163,6 +163,11 @@ PAST = [
                  id="core-vds"),
     pytest.param("least_step", 0.0, "gm does not rise at every code", id="least-step-0"),
     pytest.param("least_step", -STEP, "gm does not rise at every code", id="least-step-negative"),
+    pytest.param("least_code_ratio", BUDGET.least_code_ratio_max * (1 + STEP),
+                 f"gm at code 0 is .* of the nominal, above {BUDGET.least_code_ratio_max:g}", id="least-code-ratio"),
+    pytest.param("greatest_code_ratio", BUDGET.greatest_code_ratio_min * (1 - STEP),
+                 f"gm at code 63 is .* of the nominal, below {BUDGET.greatest_code_ratio_min:g}",
+                 id="greatest-code-ratio"),
 ]
 
 
@@ -182,6 +187,8 @@ def test_budget_just_missed(design, figure, value, message):
     pytest.param("largest_step", BUDGET.step_max, id="largest-step-at"),
     pytest.param("least_step", STEP, id="least-step"),
     pytest.param("core_vds_v", BUDGET.core_vds_min_v, id="core-vds-at"),
+    pytest.param("least_code_ratio", BUDGET.least_code_ratio_max * (1 - STEP), id="least-code-ratio"),
+    pytest.param("greatest_code_ratio", BUDGET.greatest_code_ratio_min * (1 + STEP), id="greatest-code-ratio"),
 ])
 def test_budget_just_met(design, figure, value):
     assert bias.verify(replace(design, figures=one_corner(design, **{figure: value})), BUDGET) == []
@@ -388,7 +395,7 @@ def shifted_deck(library, code, device, gate, shift_v):
 {body}
 {otas}
 vdd vdd 0 {VDD:g}
-vcm cm 0 0.78
+vcm cm 0 {COMMITTED_VCM_V:g}
 {trims}
 xbias vbn1 vbn2 {ports} vdd 0 bias_gm
 vin1 in1 cm dc 0 ac 1
@@ -410,6 +417,7 @@ print gm1 gm2
 
 
 OTA_NETLISTS = [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in emit.OTA_CELLS]
+COMMITTED_VCM_V = emit.read_sizes(ROOT / "design" / "gmc_lpf.sizes.toml").vcm_v
 
 
 @pytest.mark.parametrize("device, gate, sign", [("MP2", "y", 1), ("MN1", "x", -1)])
@@ -507,3 +515,14 @@ def test_passive_crossings_need_the_most_trim(design, passives):
               for corner in bias.CORNERS}
     assert min(needed, key=needed.get) == "ss_rclow"
     assert max(needed, key=needed.get) == "ff_rchigh"
+
+
+# a trim range that the coverage alone leaves short of the code ratios' budget
+
+def test_a_wider_ratio_budget_widens_the_range(designed, tables, passives, design):
+    wider = replace(BUDGET, least_code_ratio_max=0.62, greatest_code_ratio_min=1.6)
+    widened = bias.design(designed, 1.2, tables, passives, wider)
+    assert bias.verify(widened, wider) == []
+    assert max(item.least_code_ratio for item in widened.figures.values()) <= 0.62
+    assert min(item.greatest_code_ratio for item in widened.figures.values()) >= 1.6
+    assert widened.sizes.lsb_ohm > design.sizes.lsb_ohm

@@ -17,14 +17,14 @@ TABLES = devices.TABLES / devices.DEVICE_FILE
 NFET, PFET = "nfet_01v8_lvt", "pfet_01v8_lvt"
 QUANTITIES = devices.IV_QUANTITIES + devices.SATURATION_QUANTITIES
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
-# 5% holds the error of interpolating across one 25 mV gate step, while a factor of 2, or drain and source
-# swapped (which leaves the gate below the source at vds = 0.5 V), is off by far more
+# 5% holds the error of interpolating across one gate step, while a factor of 2, or drain and source
+# swapped (which leaves the gate below the source at vds = 0.45 V), is off by far more
 POINT_TOLERANCE = 0.05
 # the saturation figures are interpolated linearly against the log of the current, which reads flicker up to
 # 15% high between gate grid points; 20% allows that and still catches a factor of 2
 NOISE_TOLERANCE = 0.2
 SIZED_CURRENT = 0.5e-6
-OFF_GRID = {"vgs": 0.4625, "vds": 0.5, "vsb": 0.15}
+OFF_GRID = {"vgs": 0.45625, "vds": 0.45, "vsb": 0.15}
 
 
 @pytest.fixture(scope="module")

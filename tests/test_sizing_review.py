@@ -120,7 +120,7 @@ def committed_with(folder, old, new):
     pytest.param("fingers = 1\n", "fingers = true\n", id="tail fingers true"),
     pytest.param("gm_us = 44.43", "gm_us = true", id="gm true"),
     pytest.param("w_um = 2\n", "w_um = inf\n", id="mirror width inf"),
-    pytest.param("vcm_v = 0.78", "vcm_v = inf", id="vcm inf"),
+    pytest.param("vcm_v = 0.795", "vcm_v = inf", id="vcm inf"),
     pytest.param('pair]\nmodel = "nfet_01v8_lvt"', 'pair]\nmodel = "pfet_01v8_lvt"', id="pfet pair"),
 ])
 def test_garbled_sizes_are_refused(tmp_path, old, new):

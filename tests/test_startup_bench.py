@@ -119,7 +119,8 @@ def test_excursion_takes_the_greatest(tmp_path, moves, fast, slow):
     assert found["divider_excursion_v"] == pytest.approx(max(fast, slow), abs=1e-6)
 
 
-@pytest.mark.parametrize("missing", ["vce", "d16"])
+# the tap and the lowest inner node, the last that the bench reads
+@pytest.mark.parametrize("missing", ["vce", divider_nodes(committed_bias())[-1]])
 def test_node_not_found_leaves_no_figure(tmp_path, missing):
     found = run(tmp_path, missing=missing)
     assert "startup_fast" in found

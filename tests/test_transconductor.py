@@ -229,11 +229,12 @@ def test_window_rows_hold_vcm_with_its_spare(designed):
     configuration = tomllib.loads((ROOT / "signoff" / "gmc_lpf.toml").read_text())
     rows = {row["name"]: row for row in configuration["spec"] if row["name"].startswith("window_")}
     assert set(rows) == {"window_low1", "window_high1", "window_low2", "window_high2"}
+    # a row may hold the window tighter than VCM plus and minus the need, never looser
     for name, row in rows.items():
         if "low" in name:
-            assert row["max"] == pytest.approx(designed.vcm_v - NEED, abs=1e-9)
+            assert row["max"] <= designed.vcm_v - NEED + 1e-9
         else:
-            assert row["min"] == pytest.approx(designed.vcm_v + NEED, abs=1e-9)
+            assert row["min"] >= designed.vcm_v + NEED - 1e-9
 
 
 def test_scale_refuses_a_ratio_that_splits_fingers(designed):

@@ -28,6 +28,8 @@ DIVIDER_UNITS = range(6, 19)
 ISOLATION_UM = 10.0
 GRID = 24
 ROUNDS = 5
+# widenings of the trim range to meet the code ratios' budget
+RANGE_ROUNDS = 8
 
 
 @dataclass(frozen=True)
@@ -46,6 +48,11 @@ class Budget:
     cascode_vds_min_v: float = 0.1
     # closed-switch resistance against the least segment at every corner and temperature
     switch_fraction_max: float = 0.2
+    # gm at code 0 and at code 63 against gm at the nominal code, at every corner and temperature: the trim rows of
+    # the specification ask for 0.65 and 1.52, and the extracted ratios have come out up to 1.5 % short of the
+    # predicted ones, so the range is sized with that much room again
+    least_code_ratio_max: float = 0.63
+    greatest_code_ratio_min: float = 1.56
 
 
 # Start-up latch and its hold capacitors, sized by simulation of the power-up and not from the tables. The hold
@@ -638,6 +645,28 @@ def _trimmed(tables, passives, cells, parts, ratio, resistance, vcm, vdd, vce, u
              ladder=True):
     sigma = total_sigma(shares)
     highest, lowest = _span(tables, passives, parts, cells, wanted, sigma, vcm, vdd, vce, budget)
+    # The coverage sets the span first. Where the code ratios then miss their budget, the ends move out by the
+    # ratio's shortfall, as gm goes as R to the power of -exponent, with the ends and the nominal code alone solved
+    # until the whole ladder is. A candidate judged at the nominal code alone keeps the first span.
+    for _ in range(RANGE_ROUNDS if ladder else 1):
+        design = _ladder(tables, passives, cells, parts, ratio, resistance, vcm, vdd, vce, upper, lower, budget,
+                         wanted, shares, sigma, highest, lowest, False)
+        least = max(item.least_code_ratio for item in design.figures.values())
+        greatest = min(item.greatest_code_ratio for item in design.figures.values())
+        if least <= budget.least_code_ratio_max and greatest >= budget.greatest_code_ratio_min:
+            break
+        if least > budget.least_code_ratio_max:
+            highest *= (least / budget.least_code_ratio_max) ** (1 / design.exponent)
+        if greatest < budget.greatest_code_ratio_min:
+            lowest *= (greatest / budget.greatest_code_ratio_min) ** (1 / design.exponent)
+    if not ladder:
+        return design
+    return _ladder(tables, passives, cells, parts, ratio, resistance, vcm, vdd, vce, upper, lower, budget, wanted,
+                   shares, sigma, highest, lowest, True)
+
+
+def _ladder(tables, passives, cells, parts, ratio, resistance, vcm, vdd, vce, upper, lower, budget, wanted, shares,
+            sigma, highest, lowest, ladder):
     exponent = _exponent(tables, parts, cells, highest, lowest, vcm, vdd, vce)
     # R(code) = least + (63 - code) lsb + (closed switches) ron, with the highest and the lowest half a code inside
     # the spare codes, since the nominal code rounds the whole ladder by up to half a code
@@ -729,6 +758,12 @@ def verify(result, budget=Budget()):
                             f"{budget.core_vds_min_v * 1e3:.0f} mV")
         if figures.least_step <= 0:
             problems.append(f"{where}: gm does not rise at every code (least step {figures.least_step:.2%})")
+        if figures.least_code_ratio > budget.least_code_ratio_max:
+            problems.append(f"{where}: gm at code 0 is {figures.least_code_ratio:.3f} of the nominal, above "
+                            f"{budget.least_code_ratio_max:g}")
+        if figures.greatest_code_ratio < budget.greatest_code_ratio_min:
+            problems.append(f"{where}: gm at code {CODES - 1} is {figures.greatest_code_ratio:.3f} of the nominal, "
+                            f"below {budget.greatest_code_ratio_min:g}")
     spare, top = budget.spare_codes, CODES - 1 - budget.spare_codes
     for corner, (low, high) in result.coverage.items():
         where = f"{corner}, {NOMINAL[1]:g} C"

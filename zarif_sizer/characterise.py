@@ -18,10 +18,15 @@ CORNERS = ("tt", "ss", "ff")
 TEMPERATURES_C = (-40, 27, 85)
 LENGTHS_UM = (0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0)
 FINGER_WIDTH_UM = {"nfet_01v8_lvt": 4.0, "pfet_01v8_lvt": 2.0}
-VGS_START, VGS_STOP, VGS_STEP = 0.0, 1.2, 0.025
-VDS_V = (0.025, 0.05, 0.075, 0.1, 0.15, 0.2, 0.3, 0.4, 0.6, 0.9, 1.2)
+VGS_START, VGS_STOP, VGS_STEP = 0.0, 1.2, 0.0125
+# The logarithm of the current is linear in the gate voltage in weak inversion and nearly so in strong inversion, so
+# outside this band the tables keep every other step of the gate sweep.
+VGS_DENSE_V = (0.25, 0.7)
+# steps of 5 mV at the foot, where the current bends fastest against the drain voltage
+VDS_V = (0.025, 0.03, 0.035, 0.04, 0.045, 0.05, 0.055, 0.06, 0.065, 0.07, 0.075, 0.0875, 0.1, 0.125, 0.15, 0.2, 0.25,
+         0.3, 0.4, 0.5, 0.6, 0.9, 1.2)
 # the body of the pfet sits on its source in every cell of the project
-VSB_V = {"nfet_01v8_lvt": (0.0, 0.3, 0.6, 0.9), "pfet_01v8_lvt": (0.0,)}
+VSB_V = {"nfet_01v8_lvt": (0.0, 0.1, 0.2, 0.3, 0.4, 0.6, 0.9), "pfet_01v8_lvt": (0.0,)}
 SATURATION_VDS_V = 0.4
 NOISE_HZ = (10.0, 1e3, 1e8)
 
@@ -42,9 +47,21 @@ IV_QUANTITIES = ("id", "gm", "gds")
 SATURATION_QUANTITIES = ("cgg", "cdrain", "cdg", "noise_10hz", "noise_1khz", "noise_100mhz")
 
 
-def vgs_grid():
+def gate_sweep():
     count = round((VGS_STOP - VGS_START) / VGS_STEP) + 1
     return np.round(VGS_START + VGS_STEP * np.arange(count), 6)
+
+
+def _kept():
+    sweep = gate_sweep()
+    step = np.arange(len(sweep))
+    dense = (sweep >= VGS_DENSE_V[0] - 1e-9) & (sweep <= VGS_DENSE_V[1] + 1e-9)
+    return (step % 2 == 0) | dense | (step == len(sweep) - 1)
+
+
+def vgs_grid():
+    """The gate voltages of the tables: every step of the sweep inside the dense band, every other one outside."""
+    return gate_sweep()[_kept()]
 
 
 def _device(model, index):
@@ -162,7 +179,7 @@ def _run(deck, folder):
 
 
 def parse_iv(text, model, where):
-    vsb, vds, vgs = VSB_V[model], VDS_V, vgs_grid()
+    vsb, vds, vgs, sweep, kept = VSB_V[model], VDS_V, vgs_grid(), gate_sweep(), _kept()
     blocks, rows = [], None
     for line in text.splitlines():
         fields = line.split()
@@ -187,11 +204,11 @@ def parse_iv(text, model, where):
         data = np.array(rows)
         if not np.all(np.isfinite(data)):
             raise SpecificationError(where, f"sweep {number + 1} holds a value that is not a number")
-        if data.shape != (len(vgs), 1 + len(LENGTHS_UM) * len(IV_QUANTITIES)):
+        if data.shape != (len(sweep), 1 + len(LENGTHS_UM) * len(IV_QUANTITIES)):
             raise SpecificationError(where, f"sweep {number + 1} has shape {data.shape}")
-        if not np.allclose(np.abs(data[:, 0]), vgs, atol=1e-6):
-            raise SpecificationError(where, f"sweep {number + 1} is not on the gate grid")
-        values = np.abs(data[:, 1:]).reshape(len(vgs), len(LENGTHS_UM), len(IV_QUANTITIES))
+        if not np.allclose(np.abs(data[:, 0]), sweep, atol=1e-6):
+            raise SpecificationError(where, f"sweep {number + 1} is not on the gate sweep")
+        values = np.abs(data[kept, 1:]).reshape(len(vgs), len(LENGTHS_UM), len(IV_QUANTITIES))
         row, column = divmod(number, len(vds))
         table[:, :, row, column, :] = values.transpose(2, 1, 0)
     return table

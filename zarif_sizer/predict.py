@@ -14,8 +14,9 @@ TEMPERATURES_C = bias_core.TEMPERATURES_C
 NOMINAL = bias_core.NOMINAL
 SECTION = "b"
 PASSBAND_HZ = 1e4
-# Wiring capacitance on each node, from the extracted gmc_lpf of the committed sizes: the cells' wires and the block's
-# routes to the capacitor arrays, each wire's capacitance to every other net counted as to ground.
+# Wiring capacitance on each node, from the extracted gmc_lpf of the sizes made on the former table grid: the cells'
+# wires and the block's routes to the capacitor arrays, each wire's capacitance to every other net counted as to
+# ground. The present block extracts 123 fF on v1 and 128 fF on out.
 WIRING_F = {"v1": 131e-15, "out": 139e-15}
 # the layout draws the unit sides on this grid
 GRID_UM = 0.01

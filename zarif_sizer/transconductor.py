@@ -21,8 +21,9 @@ PAIR_SPREAD = 3
 # pairs and mirrors tried, least area first, before the sizing gives up
 CANDIDATE_TRIALS = 40
 NOISE_POINTS = 121
-# Wiring on the mirror node per mirror finger, from the extracted cells of these sizes: 28.7 fF over the 3 mirror
-# fingers of ota_gm1 and 48.0 fF over the 6 of ota_gm2. The rows grow with the fingers, and so does the net.
+# Wiring on the mirror node per mirror finger, from the extracted cells of the sizes made on the former table grid:
+# 28.7 fF over the 3 mirror fingers of ota_gm1 and 48.0 fF over the 6 of ota_gm2. The rows grow with the fingers, and
+# so does the net. The present cells extract 10.4 and 7.3 fF a finger.
 MIRROR_WIRING_F = 9.6e-15
 # the screen reads the mirror's output conductance here, for an output near 0.8 V
 SCREEN_VDS_V = 0.4

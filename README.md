@@ -16,13 +16,14 @@ Further targets build the views and judge them.
 | target | output |
 |---|---|
 | `make sizes` | runs the main job and copies its sizes and predicted figures into `design/`, where the schematics and the layout are made from |
-| `make bench` | runs the main job five times on one core and prints the median wall time, 7.33 s in the run of 25 December 2026 at 17:53 UTC |
+| `make bench` | runs the main job five times on one core and prints the median wall time, 8.49 s in the run of 25 December 2026 at 18:46 UTC |
 | `make tables` | characterises the kit's devices with ngspice into the device tables in `zarif_sizer/tables/` (about 20 s on 8 cores) |
 | `make schematics` | rewrites the committed schematics and symbols in `schematics/` from `design/gmc_lpf.sizes.toml` |
 | `make netlists` | SPICE netlists of the schematics in `build/netlist/`, written by xschem |
 | `make layout` | device cells from Magic's generators (`layout/devices.tcl`) and the placed and wired cells from `layout/place.py`, in `build/gds/` |
 | `make views` | the schematics, netlists, layouts and device tables made again apart, which sign-off reads and compares |
 | `make signoff` | `signoff run signoff/gmc_lpf.toml` on the views just built |
+| `make compare` | `zarif-sizer compare`: every predicted figure against its value after extraction in the last sign-off run, with its accuracy band, and the misses, which `signoff/pending` must list as `sizer:prediction:FIGURE` |
 
 The command `zarif-sizer synth` sizes any section of Table 8.1, or the general structure of equation 8.12, for a target given by f0 and Q, by a named prototype or by its coefficients, and prints the gm of every OTA and the maximum input amplitude of equation 8.15. For example, `.venv/bin/zarif-sizer synth c --f0 1e6 --q 5 --c1 10 --c2 10 --vs 0.1 --is 4` sizes a 1 MHz bandpass with Q = 5. The networks and their derivation are in the note OTA-C synthesis.
 
@@ -34,7 +35,7 @@ The flow needs ngspice, xschem, Magic, KLayout's Python module and the sky130A p
 
 | folder | contents |
 |---|---|
-| `zarif_sizer/` | the package: prototypes, synthesis, nodal analysis, the amplitude bound, the specification reader, the device tables and their generator, the transconductor sizing, the bias core sizing with the spread of f0 from mismatch and the trim arithmetic, the block's prediction with the capacitor pre-distortion, its noise and HD3, the schematic writer and the command line |
+| `zarif_sizer/` | the package: prototypes, synthesis, nodal analysis, the amplitude bound, the specification reader, the device tables and their generator, the transconductor sizing, the bias core sizing with the spread of f0 from mismatch and the trim arithmetic, the block's prediction with the capacitor pre-distortion, its noise and HD3, the outline of each cell, the comparison with a sign-off run, the schematic writer and the command line |
 | `specs/` | filter specifications |
 | `design/` | the committed sizes and predicted figures, both written by the main job |
 | `schematics/` | xschem schematics and symbols of `ota_gm1`, `ota_gm2`, `bias_gm` and the block `gmc_lpf`, generated from the sizes |

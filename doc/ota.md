@@ -19,11 +19,11 @@
 
 | device | role | model | finger W (um) | L (um) | fingers in ota_gm1 | fingers in ota_gm2 |
 |---|---|---|---|---|---|---|
-| M1, M2 | input pair | nfet_01v8_lvt | 4 | 1.5 | 6 each | 12 each |
+| M1, M2 | input pair | nfet_01v8_lvt | 4 | 1.5 | 4 each | 8 each |
 | M3, M4 | mirror, M3 the diode | pfet_01v8_lvt | 2 | 1 | 3 each | 6 each |
 | M5 | tail | nfet_01v8_lvt | 4 | 4 | 9 | 18 |
 
-The tool sizes OTA1 for a tail finger current of 0.431 uA, which gives gm1 = 44.43 uS at tt and 27 C with every input and output at VCM = 0.78 V. The ota bench takes both tails from `bias_gm` at the nominal code (Constant-gm bias). The window bench keeps one tail finger as a diode, fed with that current from an ideal bench source, as in the tool's window prediction.
+The tool sizes OTA1 for a tail finger current of 0.450 uA, which gives gm1 = 44.43 uS at tt and 27 C with every input and output at VCM = 0.795 V. The ota bench takes both tails from `bias_gm` at the nominal code (Constant-gm bias). The window bench keeps one tail finger as a diode, fed with that current from an ideal bench source, as in the tool's window prediction.
 
 ## Sizing
 
@@ -33,13 +33,13 @@ The tool sizes OTA1 for gm1 of the synthesis and repeats it at the same current 
 |---|---|---|
 | pair gm/Id of 20 or more | every corner and temperature | the pair finger count at each length, from the least that the saturation curves allow |
 | mirror Vsg of at most 0.8 V | ss, -40 C | the mirror finger count |
-| mirror pole of 30 f0 or more | every corner and temperature | gm3 over the mirror node's gate, junction and overlap capacitance plus 9.6 fF of wiring per mirror finger, the most that the extracted cells of these sizes show |
+| mirror pole of 30 f0 or more | every corner and temperature | gm3 over the mirror node's gate, junction and overlap capacitance plus 9.6 fF of wiring per mirror finger, the most that the extracted cells of the former sizes showed |
 | DC gain of 31 dB or more, with 0.5 dB kept for the model | every corner and temperature | the pair and mirror lengths |
 | flicker noise of the filter of at most 30 uVrms from 1 kHz to 1 MHz | every corner and temperature | a check on the sized pair and mirror |
 | VCM plus and minus 130 mV inside the common-mode window, with 10 mV kept for the model | ss, -40 C and ff, 85 C | the tail and mirror sizes, and VCM where the room is greatest |
 | sigma of the ratio of OTA2's tail current to OTA1's of at most 4 % over 3.5, so that 30 samples stay within 4 % | tt, 27 C | the tail length and finger count |
 
-Pairs and mirrors that pass the first four budgets on the saturation curves are tried in order of gate area, the pair laid out ABBA with an even finger count. For each the tool takes the tail of least area whose window holds. It then sizes the tail again for matching. The sigma of the tail ratio comes from threshold mismatch alone. It is gm/Id of one tail finger at tt and 27 C, times the kit's mismatch coefficient of nfet_01v8_lvt (5.456 mV um), times the square root of 1/A1 + 1/A2, where A1 and A2 are the gate areas of the two tails. Of the tails of 1 um or longer that meet the budget, the one with the fewest fingers whose window still holds wins, and VCM is placed again for it. A pair and mirror for which no tail meets the budget and holds the window are passed over for the next. The tool then checks every budget on the full solution at every corner, and the first design that passes is kept. For these cells the tail is L = 4 um with 9 fingers, and the predicted sigma is 1.13 %. A window that no size can hold stops the tool with the corner and the shortfall, and nothing is written.
+Pairs and mirrors that pass the first four budgets on the saturation curves are tried in order of gate area, the pair laid out ABBA with an even finger count. For each the tool takes the tail of least area whose window holds. It then sizes the tail again for matching. The sigma of the tail ratio comes from threshold mismatch alone. It is gm/Id of one tail finger at tt and 27 C, times the kit's mismatch coefficient of nfet_01v8_lvt (5.456 mV um), times the square root of 1/A1 + 1/A2, where A1 and A2 are the gate areas of the two tails. Of the tails of 1 um or longer that meet the budget, the one with the fewest fingers whose window still holds wins, and VCM is placed again for it. A pair and mirror for which no tail meets the budget and holds the window are passed over for the next. The tool then checks every budget on the full solution at every corner, and the first design that passes is kept. For these cells the tail is L = 4 um with 9 fingers, and the predicted sigma is 1.12 %. A window that no size can hold stops the tool with the corner and the shortfall, and nothing is written.
 
 The common-mode window is the range of input common mode, with the output held at the same voltage, over which gm stays at 95 % or more of its value at VCM. The tool finds it on a 5 mV grid from 0.30 to 1.20 V, and `benches/window.sp` sweeps the same range in DC with the same rule.
 
@@ -51,31 +51,31 @@ Gates are joined on met1 above each device, sources on a met1 bar below it, and 
 
 ## Predicted and measured figures
 
-`zarif-sizer size` writes the predicted figures of both cells at every corner and temperature into `design/gmc_lpf.predicted.toml`, the cells at the finger current of the sizes and gm through the bias in the table of `bias_gm`. The sign-off run on the final views, made on 25 December 2026 and ended at 09:55 UTC (`signoff run signoff/gmc_lpf.toml`, SIGNOFF OPEN with lock, rebuilt, drc, lvs, pex and faults passing and the filter block's rows open), ran `benches/ota.sp` and `benches/window.sp` on the extracted cells, with the wiring capacitance extracted and no wire resistance, at the five corners and three temperatures. The ota bench took its tails from `bias_gm` at the nominal code, and the window bench from its ideal finger.
+`zarif-sizer size` writes the predicted figures of both cells at every corner and temperature into `design/gmc_lpf.predicted.toml`, each cell at the finger current of the sizes and each OTA through the bias at the nominal code, as the ota bench runs it. The sign-off run on the final views, made on 25 December 2026 and ended at 18:43 UTC (`signoff run signoff/gmc_lpf.toml`, SIGNOFF PASS), ran `benches/ota.sp` and `benches/window.sp` on the extracted cells, with the wiring capacitance extracted and no wire resistance, at the five corners and three temperatures. The ota bench took its tails from `bias_gm` at the nominal code, and the window bench from its ideal finger.
 
-The table gives OTA1 at the process corners. Each cell shows the figure predicted and then the figure measured. The predicted gm is that of OTA1 through the bias, and the gain, noise and window are those of the cell at the finger current of the sizes.
+The table gives OTA1 at the process corners. Each cell shows the figure predicted and then the figure measured. The predicted gm and gain are those of OTA1 through the bias, and the noise and window those of the cell at the finger current of the sizes.
 
 | corner | gm (uS) | DC gain (dB) | noise at 1 kHz (nV/√Hz) | noise at 1 MHz (nV/√Hz) | window (V) |
 |---|---|---|---|---|---|
-| tt, -40 C | 44.05, 44.18 | 33.02, 32.85 | 96.1, 100.4 | 27.5, 29.9 | 0.577 to 1.015, 0.576 to 1.028 |
-| tt, 27 C | 44.43, 44.37 | 32.81, 32.88 | 103.7, 105.4 | 34.5, 35.6 | 0.545 to 1.013, 0.541 to 1.027 |
-| tt, 85 C | 44.06, 43.95 | 32.29, 32.47 | 113.2, 111.7 | 41.0, 40.5 | 0.524 to 1.005, 0.513 to 1.013 |
-| ss, -40 C | 43.09, 43.67 | 33.11, 32.85 | 99.1, 103.8 | 27.6, 30.2 | 0.594 to 0.967, 0.594 to 0.979 |
-| ss, 27 C | 43.66, 44.00 | 32.93, 32.93 | 106.6, 108.7 | 34.6, 35.8 | 0.564 to 0.999, 0.560 to 1.015 |
-| ss, 85 C | 43.34, 43.57 | 32.45, 32.58 | 115.9, 115.2 | 41.1, 40.6 | 0.542 to 1.005, 0.532 to 1.014 |
-| ff, -40 C | 44.94, 44.62 | 32.93, 32.85 | 93.0, 96.8 | 27.5, 29.7 | 0.559 to 1.034, 0.557 to 1.042 |
-| ff, 27 C | 45.20, 44.77 | 32.69, 32.81 | 101.0, 101.9 | 34.5, 35.5 | 0.525 to 1.015, 0.522 to 1.025 |
-| ff, 85 C | 44.87, 44.50 | 32.08, 32.33 | 110.5, 107.9 | 41.0, 40.3 | 0.504 to 1.003, 0.494 to 1.008 |
+| tt, -40 C | 44.35, 44.36 | 32.87, 32.70 | 103.5, 107.3 | 28.1, 30.4 | 0.593 to 1.021, 0.592 to 1.031 |
+| tt, 27 C | 44.43, 44.44 | 32.73, 32.67 | 111.8, 113.3 | 35.3, 36.3 | 0.558 to 1.014, 0.558 to 1.025 |
+| tt, 85 C | 43.97, 44.03 | 32.17, 32.20 | 121.5, 120.2 | 41.9, 41.3 | 0.531 to 1.005, 0.531 to 1.011 |
+| ss, -40 C | 43.64, 43.96 | 32.94, 32.71 | 106.3, 110.5 | 28.1, 30.5 | 0.613 to 0.975, 0.611 to 0.986 |
+| ss, 27 C | 43.77, 44.15 | 32.85, 32.73 | 114.7, 116.6 | 35.4, 36.4 | 0.577 to 1.006, 0.577 to 1.016 |
+| ss, 85 C | 43.36, 43.72 | 32.36, 32.32 | 124.1, 123.7 | 41.9, 41.5 | 0.552 to 1.004, 0.551 to 1.013 |
+| ff, -40 C | 44.99, 44.70 | 32.79, 32.68 | 100.4, 103.9 | 28.0, 30.2 | 0.573 to 1.032, 0.574 to 1.042 |
+| ff, 27 C | 45.06, 44.76 | 32.57, 32.58 | 109.1, 109.8 | 35.2, 36.2 | 0.537 to 1.014, 0.539 to 1.023 |
+| ff, 85 C | 44.75, 44.47 | 31.93, 32.03 | 118.7, 116.4 | 41.7, 41.1 | 0.511 to 1.001, 0.512 to 1.006 |
 
-Measured gm lies within -1.0 to +1.3 % of the prediction and the DC gain within 0.26 dB, well inside 10 % and 3 dB, and the window ends within 16 mV. The window rows of sign-off, VCM ± 130 mV inside the window at every corner and temperature, hold with 56 mV to spare at the narrowest, ss and -40 C. The noise at 1 kHz lies within 5 % of the prediction. At 1 MHz it lies within 4 % at 27 and 85 C, but at -40 C the bench reads 8 to 9 % more. The prediction counts the noise of the pair and the mirror with an ideal tail bias, and the remainder is not separated into its sources here.
+Measured gm lies within -0.7 to +0.9 % of the prediction and the DC gain within 0.24 dB, well inside 10 % and 3 dB, and the window ends within 12 mV. The window rows of sign-off ask for the upper end at 0.925 V (VCM + 130 mV) or above and the lower end at 0.65 V or below. The lower limit was set for the former VCM of 0.78 V and is 15 mV stricter than VCM - 130 mV. At the narrowest window, ss and -40 C, they hold with 39 mV to spare below and 61 mV above. The noise at 1 kHz lies within 4 % of the prediction. At 1 MHz it lies within 3 % at 27 and 85 C, but at -40 C the bench reads 8 to 9 % more. The prediction counts the noise of the pair and the mirror with an ideal tail bias, and the remainder is not separated into its sources here.
 
-OTA2 gave twice the gm of OTA1 at every point, the same gain and window, and noise lower by the square root of 2 within 2 %. At the passive crossings the cells are the same as at their process corners, but the bias follows the string. gm of OTA1 measured 50.61 to 51.19 uS at ss_rclow against 50.35 to 50.74 uS predicted, and 39.41 to 39.62 uS at ff_rchigh against 39.63 to 39.96 uS. The stretch row `ota_gm1`, 37.7 to 51.1 uS, missed at ss_rclow and 27 C for that reason. The factory trim of the filter brings gm back (Constant-gm bias, section Trim), and every bench of the block trims it (Lowpass block gmc_lpf, section Factory trim). The gain of both cells lies within 32.32 to 33.01 dB at all 15 points, and the stretch rows of gain and of the gm ratio were met.
+OTA2 gave twice the gm of OTA1 at every point, the same gain and window, and noise lower by the square root of 2 within 2 %. At the passive crossings the cells are the same as at their process corners, but the bias follows the string. gm of OTA1 measured 50.65 to 51.27 uS at ss_rclow against 50.25 to 50.87 uS predicted, and 39.47 to 39.65 uS at ff_rchigh against 39.74 to 39.90 uS. The stretch row `ota_gm1`, 37.7 to 51.1 uS, missed at ss_rclow at -40 and 27 C for that reason. The factory trim of the filter brings gm back (Constant-gm bias, section Trim), and every bench of the block trims it (Lowpass block gmc_lpf, section Factory trim). The gain of both cells lies within 32.03 to 32.82 dB at all 15 points, and the stretch rows of gain and of the gm ratio were met.
 
-The prediction puts the mirror pole at 44.5 to 58.6 MHz. The bench reads no pole, because the mirror node is not a port. It reads the excess phase of gm at 1 MHz instead, which counts in the Q of the filter. The tool predicts that phase from the mirror doublet and from the transit time of the input pair, cdg/gm from the tables, 1.0 to 1.1 ns at L = 1.5 um. In weak inversion the pair's drain charge follows its gate late, and at f0 this delays the output current about as much as the doublet does. The prediction is -0.86 to -1.04 degrees at the process corners, growing with temperature. After extraction the bench gives -1.16 to -1.20 degrees for OTA1 and -1.06 to -1.10 degrees for OTA2, nearly the same at every temperature. That is 14 to 39 % more lag than predicted for OTA1 and 4 to 27 % more for OTA2, the most at -40 C. The remainder is not separated into its sources here. `tests/test_ota_bench.py` holds the bench's excess phase on the schematic cells to the doublet and the transit time from an operating point within 20 %.
+The prediction puts the mirror pole at 47.3 to 63.0 MHz. It counts 9.6 fF of wiring per mirror finger (section Sizing), while the extracted cells of the sign-off run carry 31.2 fF on the mirror node of `ota_gm1` and 43.9 fF on that of `ota_gm2`, 10.4 and 7.3 fF per finger. The bench reads no pole, because the mirror node is not a port. It reads the excess phase of gm at 1 MHz instead, which counts in the Q of the filter. The tool predicts that phase from the mirror doublet and from the transit time of the input pair, cdg/gm from the tables, 0.69 to 0.79 ns at L = 1.5 um. In weak inversion the pair's drain charge follows its gate late, and at f0 this delays the output current about half as much as the doublet does. Through the bias at the nominal code the prediction is -0.77 to -0.82 degrees at the process corners, growing with temperature. After extraction the bench gives -0.95 to -0.99 degrees for OTA1 and -0.86 to -0.90 degrees for OTA2. That is 20 to 26 % more lag than predicted for OTA1 and 9 to 15 % more for OTA2, the most at -40 C. The remainder is not separated into its sources here. `tests/test_ota_bench.py` holds the bench's excess phase on the schematic cells to the doublet and the transit time from an operating point within 20 %.
 
 ## Noise
 
-The thermal noise of each OTA, referred to its input, is 4 k T n / gm with n between 2.8 (-40 C) and 3.4 (85 C) from the tables, below the n of 5 that the design review budgets from γ of 1.8 and 0.85. The pair and mirror in weak inversion show a smaller γ than the strong-inversion values of the review. Integrated over 1 kHz to 1 MHz through the filter, with C1 = C2 = 10 pF and each OTA at its target gm, the predicted thermal output noise is 41.1 uVrms at the worst corner (ff, 85 C), against 49.7 uVrms for n = 5 in the review's hand calculation n k T / C. The tool's integral agrees within 3 % with (0.78 n1 + 0.22 n2) k T / C for the tool's own n, where 0.78 and 0.22 are the shares of the Butterworth lowpass and bandpass shapes below f0. The flicker noise adds at most 10.6 uVrms (ss, 85 C), inside its 30 uVrms budget. `tests/test_transconductor.py` holds both comparisons. `tests/test_devices.py` compares the tables' white and flicker noise of one input-pair finger with an ngspice noise run of that device, and `tests/test_ota_bench.py` compares the bench's noise at 1 MHz with separate noise runs of the four signal devices at their operating points.
+The thermal noise of each OTA, referred to its input, is 4 k T n / gm with n between 2.9 (-40 C) and 3.6 (85 C) from the tables, below the n of 5 that the design review budgets from γ of 1.8 and 0.85. The pair and mirror in weak inversion show a smaller γ than the strong-inversion values of the review. Integrated over 1 kHz to 1 MHz through the filter, with C1 = C2 = 10 pF and each OTA at its target gm, the predicted thermal output noise is 42.0 uVrms at the worst corner (ff, 85 C), against 49.7 uVrms for n = 5 in the review's hand calculation n k T / C. The tool's integral agrees within 3 % with (0.78 n1 + 0.22 n2) k T / C for the tool's own n, where 0.78 and 0.22 are the shares of the Butterworth lowpass and bandpass shapes below f0. The flicker noise adds at most 11.1 uVrms (ss, 85 C), inside its 30 uVrms budget. `tests/test_transconductor.py` holds both comparisons. `tests/test_devices.py` compares the tables' white and flicker noise of one input-pair finger with an ngspice noise run of that device, and `tests/test_ota_bench.py` compares the bench's noise at 1 MHz with separate noise runs of the four signal devices at their operating points.
 
 ## Hand calculation
 
