@@ -221,39 +221,22 @@ def test_missing_values(tmp_path):
     assert "values.csv is missing" in mangle(tmp_path, lambda predicted, run: (run / "spec" / "values.csv").unlink())
 
 
-def test_garbled_value(tmp_path):
-    assert "is not a number" in mangle(tmp_path, lambda predicted, run: replace_in(
-        run / "spec" / "values.csv", "f3db,tt temp=27,1000000.0", "f3db,tt temp=27,1e6x"))
+# a line of the values changed, and the error it must give
+VALUES_CHANGES = [
+    pytest.param("f3db,tt temp=27,1000000.0", "f3db,tt temp=27,1e6x", "is not a number", id="garbled-value"),
+    pytest.param("row,where", "where,row", "starts with", id="garbled-header"),
+    pytest.param("noise,tt temp=27,37.0,uV,layout", "noise,tt temp=27,37.0", "has 3 fields", id="short-line"),
+    pytest.param("noise,tt temp=27,37.0,uV,layout\n", "", "no noise at tt temp=27", id="missing-point"),
+    pytest.param("noise,tt temp=27,", "noise,tt at 27,", "cannot read the point", id="unreadable-point"),
+    pytest.param("noise,tt temp=27,37.0,uV", "noise,tt temp=27,37.0,mV", "is in 'mV'", id="wrong-unit"),
+    pytest.param("hd3,tt temp=27,-70.0,dB,layout", "hd3,tt temp=27,-70.0,dB,schematic", "not after extraction",
+                 id="schematic-point"),
+]
 
 
-def test_garbled_header(tmp_path):
-    assert "starts with" in mangle(tmp_path, lambda predicted, run: replace_in(
-        run / "spec" / "values.csv", "row,where", "where,row"))
-
-
-def test_short_line(tmp_path):
-    assert "has 3 fields" in mangle(tmp_path, lambda predicted, run: replace_in(
-        run / "spec" / "values.csv", "noise,tt temp=27,37.0,uV,layout", "noise,tt temp=27,37.0"))
-
-
-def test_missing_point(tmp_path):
-    assert "no noise at tt temp=27" in mangle(tmp_path, lambda predicted, run: replace_in(
-        run / "spec" / "values.csv", "noise,tt temp=27,37.0,uV,layout\n", ""))
-
-
-def test_unreadable_point(tmp_path):
-    assert "cannot read the point" in mangle(tmp_path, lambda predicted, run: replace_in(
-        run / "spec" / "values.csv", "noise,tt temp=27,", "noise,tt at 27,"))
-
-
-def test_wrong_unit(tmp_path):
-    assert "is in 'mV'" in mangle(tmp_path, lambda predicted, run: replace_in(
-        run / "spec" / "values.csv", "noise,tt temp=27,37.0,uV", "noise,tt temp=27,37.0,mV"))
-
-
-def test_schematic_point(tmp_path):
-    assert "not after extraction" in mangle(tmp_path, lambda predicted, run: replace_in(
-        run / "spec" / "values.csv", "hd3,tt temp=27,-70.0,dB,layout", "hd3,tt temp=27,-70.0,dB,schematic"))
+@pytest.mark.parametrize("old, new, message", VALUES_CHANGES)
+def test_changed_values_are_refused(tmp_path, old, new, message):
+    assert message in mangle(tmp_path, lambda predicted, run: replace_in(run / "spec" / "values.csv", old, new))
 
 
 def test_run_with_a_corner_the_prediction_lacks(tmp_path):
