@@ -225,16 +225,20 @@ def test_committed_sizes_are_the_design(designed):
     assert sizes.vcm_v == pytest.approx(designed.vcm_v, abs=5e-4)
 
 
+KEPT_LOWER_END_V = 0.65
+
+
 def test_window_rows_hold_vcm_with_its_spare(designed):
     configuration = tomllib.loads((ROOT / "signoff" / "gmc_lpf.toml").read_text())
     rows = {row["name"]: row for row in configuration["spec"] if row["name"].startswith("window_")}
     assert set(rows) == {"window_low1", "window_high1", "window_low2", "window_high2"}
-    # a row may hold the window tighter than VCM plus and minus the need, never looser
+    # The lower ends keep the limit set for the former VCM, which lies below VCM - NEED now; the upper ends follow VCM.
     for name, row in rows.items():
         if "low" in name:
-            assert row["max"] <= designed.vcm_v - NEED + 1e-9
+            assert row["max"] == pytest.approx(KEPT_LOWER_END_V, abs=1e-9)
+            assert KEPT_LOWER_END_V <= designed.vcm_v - NEED
         else:
-            assert row["min"] >= designed.vcm_v + NEED - 1e-9
+            assert row["min"] == pytest.approx(designed.vcm_v + NEED, abs=1e-9)
 
 
 def test_scale_refuses_a_ratio_that_splits_fingers(designed):
